@@ -1,0 +1,39 @@
+PEMCA residual offset bench
+
+.include ../blocks/pemca_channel.spice
+.param mc_mm_switch=1
+
+* supply, enable and references
+Vsup vsup 0 {vdd}
+Rsup vsup vdd 1
+Ren vdd en 10k
+Ibias vdd ibias 1u
+Vcm cmsrc 0 0.7
+Rcm cmsrc vcm 10k
+Ccm vcm 0 100n
+
+* chopper clock, 5 kHz with 5 ns edges
+Vclk clksrc 0 pulse(0 {vdd} 0 5n 5n 99.995u 200u)
+Rclk clksrc clk 1k
+
+* electrodes shorted to the common mode
+Rep cmsrc inp 10k
+Ren2 cmsrc inn 10k
+
+* channel and ADC load
+Xdut vdd 0 en clk ibias vcm inp inn outp outn pemca_channel
+Cadcp outp 0 2p
+Cadcn outn 0 2p
+
+.control
+save v(outp) v(outn)
+tran 1u 7m 0 2u
+
+* write the output record
+let vout = v(outp) - v(outn)
+set wr_singlescale
+set wr_vecnames
+wrdata offset.txt vout
+.endc
+
+.end

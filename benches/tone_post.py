@@ -1,0 +1,106 @@
+"""Gain, supply current and ripple of the tone bench."""
+
+import math
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from wrdata import MeasureError, main_guard, read_table, report, run_dir  # noqa: E402
+
+TONE_HZ = 100.0
+CHOP_HZ = 5000.0
+WINDOW_S = 2 / TONE_HZ
+
+
+def integrate(time, values, start, stop):
+    """Trapezoidal integral of values over [start, stop], cutting the ends."""
+    total = 0.0
+    for index in range(1, len(time)):
+        left, right = time[index - 1], time[index]
+        if right <= start or left >= stop:
+            continue
+        span = right - left
+        if span <= 0:
+            continue
+
+        # clip the segment to the window
+        low, high = max(left, start), min(right, stop)
+        slope = (values[index] - values[index - 1]) / span
+        value_low = values[index - 1] + slope * (low - left)
+        value_high = values[index - 1] + slope * (high - left)
+        total += 0.5 * (value_low + value_high) * (high - low)
+    return total
+
+
+def fourier(time, values, start, stop, frequency):
+    """Return the in-phase (sine) and quadrature (cosine) amplitudes."""
+    omega = 2 * math.pi * frequency
+    sine = [value * math.sin(omega * moment) for moment, value in zip(time, values)]
+    cosine = [value * math.cos(omega * moment) for moment, value in zip(time, values)]
+    scale = 2 / (stop - start)
+    return scale * integrate(time, sine, start, stop), scale * integrate(time, cosine, start, stop)
+
+
+def tone_gain(time, vin, vout, frequency=TONE_HZ, window=WINDOW_S):
+    """Gain in dB of vout against vin over the last window of the record.
+
+    Raises MeasureError where the output is inverted, because a channel of
+    the wrong sign has no gain figure.
+    """
+    stop = time[-1]
+    start = stop - window
+    if start < time[0]:
+        raise MeasureError(f"record of {time[-1] - time[0]:.4g} s is shorter than the {window:.4g} s window")
+
+    # compare the output phasor with the input phasor
+    in_sine, in_cosine = fourier(time, vin, start, stop, frequency)
+    out_sine, out_cosine = fourier(time, vout, start, stop, frequency)
+    input_power = in_sine ** 2 + in_cosine ** 2
+    if input_power <= 0:
+        raise MeasureError("no input tone")
+    in_phase = (out_sine * in_sine + out_cosine * in_cosine) / input_power
+    if in_phase <= 0:
+        raise MeasureError(f"output is inverted (in-phase ratio {in_phase:.4g}), so no gain is given")
+    magnitude = math.sqrt((out_sine ** 2 + out_cosine ** 2) / input_power)
+    return 20 * math.log10(magnitude)
+
+
+def mean_current(time, current, chop_hz=CHOP_HZ, window=WINDOW_S):
+    """Average current over the whole chopper periods at the end of the record."""
+    periods = math.floor(window * chop_hz + 1e-9)
+    if periods < 1:
+        raise MeasureError("window shorter than one chopper period")
+    stop = time[-1]
+    start = stop - periods / chop_hz
+    if start < time[0]:
+        raise MeasureError("record shorter than the current window")
+    return integrate(time, current, start, stop) / (stop - start)
+
+
+def ripple(time, vout, frequency=TONE_HZ, window=WINDOW_S):
+    """Peak-to-peak of what is left after the tone and its mean are removed."""
+    stop = time[-1]
+    start = stop - window
+    sine, cosine = fourier(time, vout, start, stop, frequency)
+    mean = integrate(time, vout, start, stop) / (stop - start)
+    omega = 2 * math.pi * frequency
+    rest = [
+        value - mean - sine * math.sin(omega * moment) - cosine * math.cos(omega * moment)
+        for moment, value in zip(time, vout)
+        if moment >= start
+    ]
+    return max(rest) - min(rest)
+
+
+def main():
+    path = os.path.join(run_dir(), "tone.txt")
+    print(f"tone_post: reading {path}", file=sys.stderr)
+    table = read_table(path, ["time", "vin", "vout", "idd"])
+    time = table["time"]
+    report("gain_db", tone_gain(time, table["vin"], table["vout"]))
+    report("idd_ua", mean_current(time, table["idd"]) * 1e6)
+    report("ripple_mv", ripple(time, table["vout"]) * 1e3)
+
+
+if __name__ == "__main__":
+    main_guard(main)
