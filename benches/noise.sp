@@ -26,7 +26,7 @@ Cadcp outp 0 2p
 Cadcn outn 0 2p
 
 .control
-noise v(xdut.op, xdut.on) vdiff dec 100 1 100k
+noise v(xdut.op, xdut.on) vdiff dec 100 0.5 100k
 
 * write the input-referred density
 setplot noise1

@@ -1,0 +1,90 @@
+"""Chopper noise folding of the noise bench."""
+
+import bisect
+import math
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from wrdata import MeasureError, main_guard, read_table, report, run_dir  # noqa: E402
+
+CHOPPER_HZ = 5e3
+HARMONICS = range(1, 16, 2)
+BAND_HZ = (0.5, 150.0)
+GRID_STEP_HZ = 0.05
+
+
+class Density:
+    """Power density S(f) = vn(f)^2, interpolated linearly in log f and log S."""
+
+    def __init__(self, frequency, vn, path):
+        for number, (point, value) in enumerate(zip(frequency, vn), start=2):
+            if point <= 0:
+                raise MeasureError(f"{path}:{number}: frequency {point:g} Hz is not positive")
+            if value <= 0:
+                raise MeasureError(f"{path}:{number}: density {value:g} V/rtHz is not positive")
+        for number in range(1, len(frequency)):
+            if frequency[number] <= frequency[number - 1]:
+                raise MeasureError(f"{path}:{number + 2}: frequency does not rise")
+        self.log_frequency = [math.log(point) for point in frequency]
+        self.log_power = [2 * math.log(value) for value in vn]
+
+    def __call__(self, frequency):
+        logs = self.log_frequency
+        position = math.log(frequency)
+
+        # extend the first segment below the table, hold the index inside it elsewhere
+        index = min(max(bisect.bisect_right(logs, position), 1), len(logs) - 1)
+        low, high = logs[index - 1], logs[index]
+        share = (position - low) / (high - low)
+        return math.exp(self.log_power[index - 1] + share * (self.log_power[index] - self.log_power[index - 1]))
+
+
+def band_grid():
+    """Return the baseband frequencies and their trapezoid weights, summing to one."""
+    low, high = BAND_HZ
+    count = int(round((high - low) / GRID_STEP_HZ))
+    points = [low + (high - low) * index / count for index in range(count + 1)]
+    weights = [1.0 / count] * (count + 1)
+    weights[0] = weights[-1] = 0.5 / count
+    return points, weights
+
+
+def folded(density, baseband):
+    """Return S_eq at one baseband frequency."""
+    total = 0.0
+    for harmonic in HARMONICS:
+        carrier = harmonic * CHOPPER_HZ
+        total += 4 / (harmonic * math.pi) ** 2 * (density(carrier - baseband) + density(carrier + baseband))
+    return total
+
+
+def measure(path):
+    """Return the folded and the plain band-averaged densities in V/rtHz."""
+    table = read_table(path, ["frequency", "vn"])
+    frequency, vn = table["frequency"], table["vn"]
+    density = Density(frequency, vn, path)
+
+    # check the span
+    top = HARMONICS[-1] * CHOPPER_HZ + BAND_HZ[1]
+    if frequency[-1] < top * (1 - 1e-9):
+        raise MeasureError(f"{path}: table ends at {frequency[-1]:g} Hz, folding needs {top:g} Hz")
+    if frequency[0] > 2 * BAND_HZ[0] * (1 + 1e-9):
+        raise MeasureError(f"{path}: table starts at {frequency[0]:g} Hz, the band needs {2 * BAND_HZ[0]:g} Hz or less")
+    print(f"noise: {len(frequency)} points from {frequency[0]:g} to {frequency[-1]:g} Hz", file=sys.stderr)
+
+    # average both densities as power over the band
+    points, weights = band_grid()
+    folded_power = sum(weight * folded(density, point) for point, weight in zip(points, weights))
+    plain_power = sum(weight * density(point) for point, weight in zip(points, weights))
+    return math.sqrt(folded_power), math.sqrt(plain_power)
+
+
+def main():
+    vn_folded, vn_plain = measure(os.path.join(run_dir(), "noise.txt"))
+    report("vn_in_nv", vn_folded * 1e9)
+    report("vn_base_nv", vn_plain * 1e9)
+
+
+if __name__ == "__main__":
+    main_guard(main)

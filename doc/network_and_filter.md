@@ -1,0 +1,98 @@
+# Input network and output filter
+
+## Capacitor and pseudo-resistor network
+
+`pemca_cnet` holds the gain-setting capacitors and the pseudo-resistors that bias the OTA inputs. The
+closed-loop gain is the ratio of Cin to Cfb, both built from one 10 x 10 um MIM unit of about 206 fF, so the
+ratio is an exact count of units. You set the count with the generator and commit its output beside it:
+
+```
+python3 scripts/gen_cnet.py --units 104 > blocks/pemca_cnet.spice
+```
+
+The top plate (c0) of every unit faces GP or GN, and the bottom plate (c1) faces the driven node (CP, CN,
+OP or ON). The bottom plate in met3 carries most of the capacitance to the substrate, and on a driven node it
+costs only drive current, while on GP or GN it would lower the feedback factor and raise the input-referred
+noise.
+
+| Device | Instances a side | Size | Terminals | Reason |
+|---|---|---|---|---|
+| Cin | 104 (a parameter) | cap_mim_m3_1, 10 x 10 um | c0 GP, c1 CP | unit count sets the gain and centres it over the systematic losses |
+| Cfb | 1 | cap_mim_m3_1, 10 x 10 um | c0 GP, c1 ON | one unit, so the ratio is a plain count |
+| Rb | 1 | pfet_01v8, W 6 um, L 0.18 um | d GP, g VPR, s and well VCM | same device and bias as the replica in `pemca_bias`, so Rb is Ut/I0 of the replica |
+| Rf | 12 in series | pfet_01v8, W 6 um, L 0.18 um | ON to GP, gates VPR, pairs sharing one well | 12 Rb keeps the DC gain at 13 and the Rf corner near 100 Hz, and spreads the output swing over twelve units |
+| wiring | 1 | 100 fF on GP, 198 fF on CP | to VSS | top-plate straps and the run to the OTA, and the input array's bottom plates |
+
+Rf is a string of twelve unit devices rather than one long device because the unit tracks the replica over
+every corner, and each unit then sees a twelfth of the output swing. The units face outward in pairs from a
+shared well and source node, so a string has six wells.
+
+The string conducts exponentially while the output is above GP and passes only about I0/12 while it is below,
+so a large chopped output pumps GP and GN upward. At tt a square wave of 50 mV a side pushes about 5 pA into
+GP, which moves it by a few millivolts. Keep each output under about 100 mV of chopped swing.
+
+### Block figures
+
+The figures below are from the schematic. Each comes from the deck `build/work/net/cnet_check_CORNER.sp`,
+which feeds VPR from a bench replica (the pseudo-resistor unit diode-connected at VCM = 0.7 V and fed by
+60 pA), holds every port at 0.7 V and drives one port with an AC source. You run it from `build/work/net` as
+`python3 mkmodels.py && ngspice -b cnet_check_tt.sp` (and `ss_cold`, `ff_hot`). Rb and Rf are taken at
+1 mHz, Cin and the feedback transcapacitance at 5 kHz, and the gain is |Y(CP to GP)| / |Y(ON to GP)|.
+
+| Corner | VPR (V) | Rb (Mohm) | Rf (Gohm) | Rf / Rb | Cin (pF) | Cfb at 5 kHz (fF) | Ratio at 5 kHz | Rf corner (Hz) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.469 | 652 | 7.82 | 12.0 | 21.43 | 205.7 | 104.2 | 99 |
+| ss_cold | 0.341 | 673 | 8.07 | 12.0 | 24.34 | 233.7 | 104.2 | 84 |
+| ff_hot | 0.647 | 492 | 5.91 | 12.0 | 18.72 | 178.9 | 104.6 | 151 |
+
+Rb is about 1.5 times Ut/I0 at tt because the replica runs at 0.23 V of source-drain voltage, where drain-induced
+barrier lowering raises its current above that of a unit near zero bias. A replica current of 90 pA gives
+442 Mohm at tt. At ff_hot the replica needs only 53 mV of source-gate voltage and leaves saturation, which
+keeps Rb near Ut/I0 there.
+
+At 1 kHz the distributed gate capacitance of the Rf string lowers the feedback transcapacitance to 201 fF,
+and at 5 kHz and above it returns to within 0.3 % of one unit. The gain must therefore be judged at the
+chopper frequency, as the tone bench does.
+
+## Output low-pass filter
+
+`pemca_lpf` is two RC sections on each side. Each section is four 250 kohm segments of res_high_po
+(w = 0.69 um, l = 529 um, body at VSS) and a differential MIM capacitor of twelve 29 x 29 um units (20.4 pF
+across the pair, which acts as 40.8 pF a side for the differential signal). Half of the units are flipped so
+that both sides carry equal bottom plates. The common mode is not filtered, and the OTA's common-mode loop
+holds it. You regenerate the block with `python3 scripts/gen_lpf.py > blocks/pemca_lpf.spice`.
+
+| Device | Instances | Size | Reason |
+|---|---|---|---|
+| R1, R2 | 4 a section and side | res_high_po, w 0.69 um, l 529 um | 1 Mohm a section, width well above the minimum for a small width error |
+| C1, C2 | 12 a section | cap_mim_m3_1, 29 x 29 um, across the pair | 1.4 kHz corner with a quarter of the area of grounded pairs |
+| wiring | 1 a node | 100 fF to VSS | bottom plates and resistor runs |
+
+### Block figures
+
+These figures are from the schematic, with a 2 pF ADC load on each output. They come from the deck
+`build/work/net/lpf_check_CORNER.sp`, run from `build/work/net` as `ngspice -b lpf_check_tt.sp` (and
+`ss_cold`, `ff_hot`). The source resistance stands for the OTA's closed-loop output resistance on each side.
+
+| Corner | R a side (Mohm) | -3 dB (Hz) | at 5 kHz (dB) | 100 Hz loss, 0.5 Mohm source (%) | 100 Hz loss, 1 Mohm source (%) | noise at 100 Hz / 100 (nV/rtHz) |
+|---|---|---|---|---|---|---|
+| tt | 2.00 | 1407 | -12.1 | 0.46 | 0.73 | 2.57 |
+| ss_cold | 2.21 | 1138 | -14.3 | 0.66 | 1.02 | 2.57 |
+| ff_hot | 1.77 | 1786 | -9.9 | 0.30 | 0.51 | 2.59 |
+
+The attenuation at 5 kHz falls to 9.9 dB at ff_hot with an ideal source. With 0.5 Mohm of source
+resistance it is 12.8 dB there, and 14.9 dB at tt. The output noise matches 4kT of the four resistors in the
+path, so the resistors are noisy as they should be.
+
+## Noise and start-up measurements
+
+`benches/noise_post.py` reads `noise.txt` from the noise bench, folds the input-referred power density from
+the odd harmonics of 5 kHz up to the 15th into 0.5 to 150 Hz, and prints `vn_in_nv` with the plain band
+average `vn_base_nv` beside it. The density is interpolated in log-log, and below the table's first point
+(1 Hz) the first segment is extended down to 0.5 Hz for the plain average only. A white density returns
+0.9873 of its own value (the square root of the truncated sum 0.9747).
+
+`benches/startup_post.py` reads `startup.txt` and `startup_op.txt` from the start-up bench and prints
+`vicm_err_mv`, the largest distance of the OTA input common mode from its operating point from 50 ms to the
+end. It gives no value if the record ends before 80 ms, or if the mean over the last chopper period differs
+by more than 1 mV from the mean over the period that ends 10 ms earlier.
