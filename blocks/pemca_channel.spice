@@ -8,7 +8,7 @@ Xclk VDD VSS EN CLK P1 P1B P2 P2B pemca_clkgen
 * input chopper, capacitor network and OTA
 Xchin VDD VSS P1 P1B P2 P2B INP INN CP CN pemca_chop
 Xcnet VDD VSS VCM VPR CP CN GP GN OP ON pemca_cnet
-Xota VDD VSS VCM VBP VBPC VBNC VBN GP GN OP ON pemca_ota
+Xota VDD VSS VCM VBP VBPC VBNC VBN GP GN OP ON OP ON pemca_ota
 
 * output chopper and low-pass filter
 Xchout VDD VSS P1 P1B P2 P2B OP ON DP DN pemca_chop

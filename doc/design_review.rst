@@ -1,0 +1,98 @@
+Design review
+=============
+
+The plan of the channel was reviewed before any design work, and the cases below were found by working
+concrete examples through it. Each row gives the failing case, its severity, the fix (or the reason for
+none) and the testbench run that covers it. Rows 1 to 8 come from the first review of the plan, rows 9
+to 11 from a second reading of the plan and the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With VCM at VDD/2, the PMOS input pair and the PMOS CMFB sense pair need about 1.05 V of source-gate
+       voltage at ss and 0 C, but only 0.81 V is left, so the tail collapses and gm falls 20 to 30 times.
+     - high
+     - VCM is a fixed 0.7 V at every corner, and every PMOS whose gate or source sits at VCM has L of at
+       most 0.25 um.
+     - The loop testbench prints the tail's source-drain voltage (``tail_vsd_mv``) and current
+       (``tail_ua``) at every corner. The tone and noise testbenches run at ss_cold.
+   * - 2
+     - With each Cfb returning an output to the input that its own Cin drives, the channel inverts, and
+       the tone testbench gives no gain.
+     - high
+     - Cfb and Rf run from ON to GP and from OP to GN, with both choppers straight in phase 1, so the gain
+       is +100.
+     - The tone testbench at tt (row ``function_tt``). Its post script gives no value for an inverted
+       output, which ``tests/test_tone_post.py`` checks.
+   * - 3
+     - A pseudo-resistor with its n-well at VDD needs VPR below VSS for 60 pA, so Rb rises to tens of
+       Gohm and start-up takes seconds.
+     - medium
+     - Each pseudo-resistor's n-well is tied to its own source terminal, L is 0.18 um with 1.08 um\ :sup:`2`
+       of gate, and the replica in ``pemca_bias`` has the same geometry at VCM.
+     - The start-up testbench prints VPR at its operating point (``vpr_op``) at every corner.
+   * - 4
+     - From below VCM a pseudo-resistor passes at most I0, so recovery from 120 mV below VCM takes about
+       43 ms and from 200 mV below 68 ms, against 50 ms.
+     - medium
+     - The supply ramp is shown to leave GP and GN where they settle in time. A start 100 mV below VCM
+       and an enable toggle at ss_cold are recorded.
+     - ``make startup-cases`` records both runs in ``doc/records/``.
+   * - 5
+     - With equal long L in both devices of the delay chain, the slow PMOS pull-up sets the dead time,
+       which spreads to 11.1 ns at ss_cold.
+     - medium
+     - The delay stages lengthen only the NMOS (0.42/5 um) and keep the PMOS at 0.15 um. The alpha-power
+       fit predicts tt, ss_cold and ff_hot.
+     - The deadtime testbench at every corner, beside the prediction of ``scripts/alpha_fit.py`` in
+       ``doc/clock_generator.md``.
+   * - 6
+     - An input pair sized for flicker has 5 to 9 pF of gate capacitance, which raises the noise factor and
+       leaves a margin of 12 to 17 % at ff_hot.
+     - medium
+     - Cp is counted in the feedback factor and the noise factor, the pair carries 17 uA a device, and Rb
+       rises to about 450 Mohm.
+     - The noise testbench at every corner, ff_hot and ss_hot among them.
+   * - 7
+     - Start-up runs of 150 ms at five corners would take most of CI's time.
+     - medium
+     - Start-up runs 80 ms, every deck sets its step limit, and the first whole CI run records each
+       testbench's CPU time.
+     - ``doc/ci_times.md``, from the first whole CI run.
+   * - 8
+     - The budget understated the filter's loss at 100 Hz (1.3 to 2.2 % with 2 Mohm sections and the OTA's
+       output resistance) and the settling error.
+     - low
+     - The filter is 1 Mohm and 40 pF a section, and the unit count of Cin centres the systematic loss.
+     - The tone testbench at every corner (row ``gain_100hz``).
+   * - 9
+     - The gain, offset and dead-time rows are bound to the extracted core, but with the core not yet drawn
+       every testbench simulates the schematic, so parasitics of a drawn chopper could move the offset
+       unseen.
+     - high
+     - The drawn core is not built yet. When it is, its extracted netlists must replace the schematic
+       ``pemca_clkgen`` and ``pemca_chop`` in the tone, offset, deadtime and start-up testbenches, and a
+       missing extraction must fail.
+     - ``signoff/pending`` (``drawn_core``).
+   * - 10
+     - A start-up error measured from the mean at the end of the same run passes any steady wrong level,
+       for example GP and GN held 100 mV below VCM by too small an I0.
+     - medium
+     - The reference is the input common mode of a separate operating point at the same corner, with
+       final VDD and the clock held in phase 1. The drift check stays.
+     - The start-up testbench (``startup_op.txt``) and ``tests/test_startup_post.py``.
+   * - 11
+     - A model that takes only gain, bandwidth and output resistance shows a silent channel with no
+       offset, so its one gain row passes while long records are wrong.
+     - medium
+     - The model is not built yet. It must take the same corner's ``vn_in_nv`` and signed offset
+       (``vos_signed_uv``) from the CI runs as required parameters, add both to its output, and fail when
+       either is missing.
+     - ``signoff/pending`` (``model``).
