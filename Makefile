@@ -27,8 +27,8 @@ sim:
 # start-up from 100 mV below VCM and across an enable toggle, at ss_cold
 startup-cases:
 	mkdir -p doc/records
-	signoff sim $(CONFIG) startup --corner ss_cold --at start_mv=-100 2>&1 | tee doc/records/startup_below_vcm_ss_cold.txt
-	signoff sim $(CONFIG) startup --corner ss_cold --at en_toggle=1 2>&1 | tee doc/records/startup_enable_toggle_ss_cold.txt
+	signoff sim $(CONFIG) startup --corner ss_cold --at start_mv=-100 --out build/startup_below_vcm 2>&1 | tee doc/records/startup_below_vcm_ss_cold.txt
+	signoff sim $(CONFIG) startup --corner ss_cold --at en_toggle=1 --out build/startup_enable_toggle 2>&1 | tee doc/records/startup_enable_toggle_ss_cold.txt
 
 # delay-chain fit and dead-time prediction
 alpha:

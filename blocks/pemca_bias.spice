@@ -31,7 +31,7 @@ Xdiodebpc VBPC VBPC pbc VDD sky130_fd_pr__pfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=
 Xtriodebpc pbc VBPC VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; leaves the loads about 0.25 V
 Xoffbpc VBPC EN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* VPR current, 1.2 uA divided by 25 x 35 x 24
+* VPR current, 1.2 uA divided by 25 x 35 x 14
 * Every ratio is a count of identical 8/8 fingers. Unequal widths would scale the kit's
 * corner threshold shift differently and spread I0 over the corners by 1.7 times.
 Xsourcepr VPRa VBP VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=4 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; 1.2 uA
@@ -39,8 +39,8 @@ Xdiodepr1 VPRa VPRa VSS VSS sky130_fd_pr__nfet_01v8 W=200 L=8 nf=25 ad=30.16 as=
 Xmirrorpr1 VPRb VPRa VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; 48 nA
 Xdiodepr2 VPRb VPRb VDD VDD sky130_fd_pr__pfet_01v8 W=280 L=8 nf=35 ad=41.76 as=41.76 pd=298.4 ps=298.4
 Xmirrorpr2 VPRc VPRb VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; 1.5 nA
-Xdiodepr3 VPRc VPRc VSS VSS sky130_fd_pr__nfet_01v8 W=192 L=8 nf=24 ad=27.84 as=30.16 pd=199 ps=215.5
-Xsinkpr VPR VPRc VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; I0 = 60 pA at tt
+Xdiodepr3 VPRc VPRc VSS VSS sky130_fd_pr__nfet_01v8 W=112 L=8 nf=14 ad=16.24 as=18.56 pd=116.06 ps=132.64
+Xsinkpr VPR VPRc VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; I0 = 98 pA at tt
 
 * pseudo-resistor replica
 * It must stay the same device as each pseudo-resistor unit in pemca_cnet (6/0.18, n-well on

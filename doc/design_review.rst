@@ -42,9 +42,11 @@ to 11 from a second reading of the plan and the specification.
      - From below VCM a pseudo-resistor passes at most I0, so recovery from 120 mV below VCM takes about
        43 ms and from 200 mV below 68 ms, against 50 ms.
      - medium
-     - The supply ramp is shown to leave GP and GN where they settle in time. A start 100 mV below VCM
-       and an enable toggle at ss_cold are recorded.
-     - ``make startup-cases`` records both runs in ``doc/records/``.
+     - The replica current I0 was raised from 60 to 98 pA, after three recorded attempts, so a start
+       100 mV below VCM at ss_cold is 7.7 mV from the operating point at 50 ms, and an enable toggle
+       2.5 mV. The supply ramp itself leaves 2.5 to 4.5 mV.
+     - The start-up testbench at every corner (row ``startup_cm``), and ``make startup-cases``, which
+       records the start below VCM and the enable toggle in ``doc/records/``.
    * - 5
      - With equal long L in both devices of the delay chain, the slow PMOS pull-up sets the dead time,
        which spreads to 11.1 ns at ss_cold.

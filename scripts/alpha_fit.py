@@ -272,7 +272,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--corners", nargs="+", default=list(CORNERS))
     parser.add_argument("--sweeps", help="read existing sweep tables from this folder, run no ngspice")
-    parser.add_argument("--work", default=os.path.join(ROOT, "build", "work", "clk", "alpha"))
+    parser.add_argument("--work", default=os.path.join(ROOT, "build", "alpha"))
     parser.add_argument("--limits", default=os.path.join(ROOT, "signoff", "pemca.limits.toml"))
     arguments = parser.parse_args(argv)
 

@@ -87,7 +87,7 @@ def netlist(units):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--units", type=int, default=104, help="unit capacitors of Cin on each side")
+    parser.add_argument("--units", type=int, default=101, help="unit capacitors of Cin on each side")
     arguments = parser.parse_args()
     if not 10 <= arguments.units <= 400:
         parser.error("--units must lie between 10 and 400")

@@ -4,16 +4,15 @@ import cmath
 import math
 import os
 import shutil
-import subprocess
-import sys
 
 import numpy
 import pytest
 
+from post_runner import run_post
+
 import loop_post
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-SCRIPT = os.path.join(ROOT, "benches", "loop_post.py")
 CASES = os.path.join(ROOT, "tests", "cases")
 NAMES = ["f_hz"] + [f"{mode}_{run}" for mode in ("dm", "cm") for run in loop_post.RUNS]
 
@@ -65,16 +64,7 @@ def write_case(folder, differential, common, tail=(250.0, 34.0)):
 
 
 def run(folder):
-    """Run the post script on a folder and return its exit status, figures and errors."""
-    result = subprocess.run([sys.executable, SCRIPT], cwd=ROOT, env={**os.environ, "SIGNOFF_DIR": str(folder)},
-                            capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            figures[name.strip()] = float(value)
-    print(result.stdout, result.stderr)
-    return result.returncode, figures, result.stderr
+    return run_post("loop_post.py", folder)
 
 
 def test_tian_formula_returns_the_return_ratio():

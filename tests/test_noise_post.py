@@ -3,13 +3,12 @@
 import math
 import os
 import shutil
-import subprocess
-import sys
 
 import pytest
 
+from post_runner import run_post
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-SCRIPT = os.path.join(ROOT, "benches", "noise_post.py")
 CASES = os.path.join(ROOT, "tests", "cases")
 CHOPPER_HZ = 5e3
 ODD = range(1, 16, 2)
@@ -26,16 +25,7 @@ def write_table(folder, density, start=1.0, stop=1e5, per_decade=100):
 
 
 def run(folder):
-    """Run the post script on a folder and return its exit status and figures."""
-    result = subprocess.run([sys.executable, SCRIPT], cwd=ROOT, env={**os.environ, "SIGNOFF_DIR": str(folder)},
-                            capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            figures[name.strip()] = float(value)
-    print(result.stdout, result.stderr)
-    return result.returncode, figures, result.stderr
+    return run_post("noise_post.py", folder)
 
 
 def test_white_density_returns_the_truncated_sum(tmp_path):

@@ -3,13 +3,12 @@
 import math
 import os
 import shutil
-import subprocess
-import sys
 
 import pytest
 
+from post_runner import run_post
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-SCRIPT = os.path.join(ROOT, "benches", "startup_post.py")
 CASES = os.path.join(ROOT, "tests", "cases")
 VICM_OP = 0.71
 STEP_S = 10e-6
@@ -28,16 +27,7 @@ def write_record(folder, shape, stop=80e-3, vicm_op=VICM_OP):
 
 
 def run(folder):
-    """Run the post script on a folder and return its exit status, figures and messages."""
-    result = subprocess.run([sys.executable, SCRIPT], cwd=ROOT, env={**os.environ, "SIGNOFF_DIR": str(folder)},
-                            capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            figures[name.strip()] = float(value)
-    print(result.stdout, result.stderr)
-    return result.returncode, figures, result.stderr
+    return run_post("startup_post.py", folder)
 
 
 def test_settled_exponential(tmp_path):

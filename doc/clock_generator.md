@@ -25,6 +25,9 @@ NMOS carries the switch alone, so its width is set by the ss_cold resistance (1.
 
 ## Performance
 
+These figures come from design-time block decks of the quad and the generator, which are not kept in the
+project (schematic).
+
 | Figure | Value | Corner |
 |---|---|---|
 | switch resistance, node at 0.7 V | 1.0 kohm | ss_cold |

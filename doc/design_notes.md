@@ -50,3 +50,66 @@ voltage. A chopped square wave of 50 mV a side pushes about 5 pA into GP. Each o
 
 **No measure on a noise analysis.** ngspice `meas` does not work on a noise plot, so the block deck reads the
 spectrum vector by index.
+
+## OTA and bias
+
+**Open-loop gain 69 dB.** The first input pair at L = 0.18 um loaded the folding node with its drain
+conductance, and the short NMOS cascodes had only 0.2 V across them. The pair moved to L = 0.25 um, the
+cascodes to 128/8 um, and the VBNC self-cascode now sets the folding node near 0.35 V.
+
+**Noise of 31 nV/rtHz at 5 kHz.** The 40/1 um PMOS loads dominated the flicker noise of the OTA. The loads and
+the tail went to L = 4 um with four times the width, and the folding sinks to L = 20 um.
+
+**I0 spread 2.3 times over the corners.** The mirrors of the VPR current used unequal widths and lengths, and
+the kit scales each corner's threshold shift with 1/W and 1/L. Every ratio is now a count of identical 8/8 um
+fingers, and the spread is 1.21 times.
+
+**Input capacitance of 11.5 pF.** With 2000 um2 of gate a device, overlap and junction capacitance of 8000 um
+of width made the input capacitance far larger than the gate area alone suggests. The pair was cut to
+1600 um2 a device, which gives 8.8 to 9.1 pF.
+
+**Common-mode loop could not be opened.** The CMFB sense pairs sat on the output nets inside the OTA, so a
+probe at the OTA outputs left the common-mode loop closed. The sense gates now have their own ports, SENP
+and SENN, at the end of the OTA's port list, which the channel ties to the outputs.
+
+**Common-mode margin of 1.9 degrees.** The common-mode crossover at 5 MHz sat on the folding-node pole and the
+CMFB diode pole. The control share of the sinks was cut from 10/14 to 4/14, and 0.5 pF of MIM was added on
+each output.
+
+**Output common mode stuck at 1.87 V at the ff corners.** After a cut of the control share to 2.5/14, its range
+was smaller than the corner-to-corner mismatch between the sinks and the loads. A share of 4/14 with fixed
+sinks of 42.5 um holds the common mode at every corner.
+
+**IBIAS at 41 V with EN low.** The bench's current source had nowhere to go with the IBIAS diode opened. A
+switch on the inverted EN now takes the bench current to VSS.
+
+**Parallel runs collided.** Two `signoff sim` runs of one testbench wrote into the same folder. Each run
+that goes beside another now has its own `--out`.
+
+## Channel
+
+**Static loop gain is no measure of the chopped gain.** With the switches held in phase 1, the first 1 Mohm
+resistor of the low-pass filter loads the OTA, and the differential loop gain falls to about 10 dB at 5 kHz.
+That static picture predicts a gain near 38 dB, but the tone testbench measures 40.1 dB at tt, because in
+the chopped channel the output chopper demodulates the signal before the filter, so the filter's input
+impedance is taken at the tone frequency, where it is high. The loop testbench is kept for the phase margins
+alone.
+
+**Gain centred high.** With 104 units of Cin the gain was 40.13 dB at tt and 40.46 dB at ff_hot, within
+0.04 dB of the upper limit, because the systematic losses came out smaller than the budget's 3.8 %. Cin
+was cut to 101 units, which put the gain at 39.76 to 40.21 dB over the corners
+(`signoff sim signoff/pemca.toml tone --corner CORNER`, schematic, with I0 at 60 pA).
+
+**Start from 100 mV below VCM too slow at ss_cold.** A gate-biased pseudo-resistor passes at most about I0
+towards a node below VCM, so GP and GN climb at a fixed slew of I0 over about 30 pF. Three attempts were
+recorded with `signoff sim signoff/pemca.toml startup --corner ss_cold --at start_mv=-100` (schematic):
+
+| Attempt | I0 at tt | Input common mode at 50 ms, from its operating point | Result |
+|---|---|---|---|
+| 1 | 60 pA | 26 mV, still moving 4.3 mV in the last 10 ms | no value |
+| 2 | 86 pA | about 9 mV, moving 1.03 mV in the last 10 ms | no value |
+| 3 | 98 pA | 7.7 mV | met |
+
+The third attempt divides the replica current by 14 instead of 24 in the last mirror of `pemca_bias`. It
+lowers Rb and raises the pseudo-resistor noise, so the noise at ff_hot rose from 35.1 to 36.9 nV/rtHz
+(`signoff sim signoff/pemca.toml noise --corner ff_hot`).

@@ -7,7 +7,7 @@ closed-loop gain is the ratio of Cin to Cfb, both built from one 10 x 10 um MIM 
 ratio is an exact count of units. You set the count with the generator and commit its output beside it:
 
 ```
-python3 scripts/gen_cnet.py --units 104 > blocks/pemca_cnet.spice
+python3 scripts/gen_cnet.py --units 101 > blocks/pemca_cnet.spice
 ```
 
 The top plate (c0) of every unit faces GP or GN, and the bottom plate (c1) faces the driven node (CP, CN,
@@ -17,7 +17,7 @@ noise.
 
 | Device | Instances a side | Size | Terminals | Reason |
 |---|---|---|---|---|
-| Cin | 104 (a parameter) | cap_mim_m3_1, 10 x 10 um | c0 GP, c1 CP | unit count sets the gain and centres it over the systematic losses |
+| Cin | 101 (a parameter) | cap_mim_m3_1, 10 x 10 um | c0 GP, c1 CP | unit count sets the gain and centres it over the systematic losses |
 | Cfb | 1 | cap_mim_m3_1, 10 x 10 um | c0 GP, c1 ON | one unit, so the ratio is a plain count |
 | Rb | 1 | pfet_01v8, W 6 um, L 0.18 um | d GP, g VPR, s and well VCM | same device and bias as the replica in `pemca_bias`, so Rb is Ut/I0 of the replica |
 | Rf | 12 in series | pfet_01v8, W 6 um, L 0.18 um | ON to GP, gates VPR, pairs sharing one well | 12 Rb keeps the DC gain at 13 and the Rf corner near 100 Hz, and spreads the output swing over twelve units |
@@ -33,11 +33,12 @@ GP, which moves it by a few millivolts. Keep each output under about 100 mV of c
 
 ### Block figures
 
-The figures below are from the schematic. Each comes from the deck `build/work/net/cnet_check_CORNER.sp`,
-which feeds VPR from a bench replica (the pseudo-resistor unit diode-connected at VCM = 0.7 V and fed by
-60 pA), holds every port at 0.7 V and drives one port with an AC source. You run it from `build/work/net` as
-`python3 mkmodels.py && ngspice -b cnet_check_tt.sp` (and `ss_cold`, `ff_hot`). Rb and Rf are taken at
-1 mHz, Cin and the feedback transcapacitance at 5 kHz, and the gain is |Y(CP to GP)| / |Y(ON to GP)|.
+The figures below are from the schematic, with 104 units of Cin and a 60 pA replica. They come from a
+design-time block deck, not kept in the project, which fed VPR from a bench replica (the pseudo-resistor
+unit diode-connected at VCM = 0.7 V and fed by 60 pA), held every port at 0.7 V and drove one port with an
+AC source. Rb and Rf are taken at 1 mHz, Cin and the feedback transcapacitance at 5 kHz, and the gain is
+|Y(CP to GP)| / |Y(ON to GP)|. The channel now uses 101 units and a 98 pA replica, and its testbenches are
+the reference for every figure that the specification judges.
 
 | Corner | VPR (V) | Rb (Mohm) | Rf (Gohm) | Rf / Rb | Cin (pF) | Cfb at 5 kHz (fF) | Ratio at 5 kHz | Rf corner (Hz) |
 |---|---|---|---|---|---|---|---|---|
@@ -46,8 +47,8 @@ which feeds VPR from a bench replica (the pseudo-resistor unit diode-connected a
 | ff_hot | 0.647 | 492 | 5.91 | 12.0 | 18.72 | 178.9 | 104.6 | 151 |
 
 Rb is about 1.5 times Ut/I0 at tt because the replica runs at 0.23 V of source-drain voltage, where drain-induced
-barrier lowering raises its current above that of a unit near zero bias. A replica current of 90 pA gives
-442 Mohm at tt. At ff_hot the replica needs only 53 mV of source-gate voltage and leaves saturation, which
+barrier lowering raises its current above that of a unit near zero bias. A replica current of 90 pA gave
+442 Mohm at tt in the same deck, and the channel runs its replica at 98 pA. At ff_hot the replica needs only 53 mV of source-gate voltage and leaves saturation, which
 keeps Rb near Ut/I0 there.
 
 At 1 kHz the distributed gate capacitance of the Rf string lowers the feedback transcapacitance to 201 fF,
@@ -70,9 +71,9 @@ holds it. You regenerate the block with `python3 scripts/gen_lpf.py > blocks/pem
 
 ### Block figures
 
-These figures are from the schematic, with a 2 pF ADC load on each output. They come from the deck
-`build/work/net/lpf_check_CORNER.sp`, run from `build/work/net` as `ngspice -b lpf_check_tt.sp` (and
-`ss_cold`, `ff_hot`). The source resistance stands for the OTA's closed-loop output resistance on each side.
+These figures are from the schematic, with a 2 pF ADC load on each output. They come from a design-time
+block deck that is not kept in the project. The source resistance stands for the OTA's closed-loop output
+resistance on each side.
 
 | Corner | R a side (Mohm) | -3 dB (Hz) | at 5 kHz (dB) | 100 Hz loss, 0.5 Mohm source (%) | 100 Hz loss, 1 Mohm source (%) | noise at 100 Hz / 100 (nV/rtHz) |
 |---|---|---|---|---|---|---|
@@ -89,7 +90,8 @@ path, so the resistors are noisy as they should be.
 `benches/noise_post.py` reads `noise.txt` from the noise bench, folds the input-referred power density from
 the odd harmonics of 5 kHz up to the 15th into 0.5 to 150 Hz, and prints `vn_in_nv` with the plain band
 average `vn_base_nv` beside it. The density is interpolated in log-log, and below the table's first point
-(1 Hz) the first segment is extended down to 0.5 Hz for the plain average only. A white density returns
+the first segment is extended downwards for the plain average only. The noise testbench starts its sweep
+at 0.5 Hz, so the extension is not used there. A white density returns
 0.9873 of its own value (the square root of the truncated sum 0.9747).
 
 `benches/startup_post.py` reads `startup.txt` and `startup_op.txt` from the start-up bench and prints

@@ -51,8 +51,8 @@ open the common-mode loop between the outputs and the sense pairs, where the who
 | IBIAS diode | 2/20 | 1 uA | same L and density as the folding sinks |
 | VBP diode | 40/4, nf 2 | 2 uA | unit of every PMOS current source |
 | VBNC, VBPC | self-cascode diodes | 2 uA each | folding node near 0.35 V, load VSD near 0.25 V |
-| VPR chain | 8/8 fingers, ratios 25, 35, 24 | 1.2 uA to 60 pA | equal fingers keep the ratio over the corners |
-| replica | 6/0.18 | 60 pA | the pseudo-resistor unit, source and n-well at VCM |
+| VPR chain | 8/8 fingers, ratios 25, 35, 14 | 1.2 uA to 98 pA | equal fingers keep the ratio over the corners |
+| replica | 6/0.18 | 98 pA | the pseudo-resistor unit, source and n-well at VCM |
 
 The replica in `pemca_bias` must stay the same device as each pseudo-resistor unit in
 `pemca_cnet` (6/0.18 um, n-well on the VCM terminal, gate at VPR). Rb = Ut/I0 holds only for a
@@ -67,15 +67,16 @@ times over the corners.
 All figures are from the schematic. The loop figures come from
 `signoff sim signoff/pemca.toml loop --corner CORNER`, with the real feedback network, the chopper
 switches held in phase 1, the low-pass filter and 2 pF at each output. The other rows come from
-plain ngspice decks of the OTA and bias alone, with inputs at VCM, a 0.3 pF load on each output
-and the corner's supply and temperature.
+design-time ngspice decks of the OTA and bias alone, with inputs at VCM, a 0.3 pF load on each output
+and the corner's supply and temperature. Those decks are not kept in the project, so the channel's
+testbenches are the reference for every figure that the specification judges.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| differential phase margin (deg) | 127.2 | 128.3 | 126.2 | 129.9 | 129.7 |
-| differential crossover (MHz) | 0.40 | 0.41 | 0.35 | 0.41 | 0.36 |
-| common-mode phase margin (deg) | 70.3 | 73.7 | 74.6 | 71.2 | 74.0 |
-| common-mode crossover (MHz) | 1.39 | 1.25 | 1.11 | 1.45 | 1.16 |
+| differential phase margin (deg) | 126.5 | 127.5 | 125.4 | 129.0 | 128.8 |
+| differential crossover (MHz) | 0.41 | 0.42 | 0.35 | 0.42 | 0.37 |
+| common-mode phase margin (deg) | 70.9 | 74.2 | 75.1 | 71.9 | 74.6 |
+| common-mode crossover (MHz) | 1.38 | 1.23 | 1.10 | 1.44 | 1.16 |
 | tail source-drain voltage (mV) | 519 | 243 | 409 | 665 | 829 |
 | tail current (uA) | 34.2 | 34.6 | 34.6 | 33.9 | 33.7 |
 | open-loop gain A0 (dB) | 80.2 | 79.5 | 78.1 | 80.0 | 80.1 |
@@ -86,8 +87,6 @@ and the corner's supply and temperature.
 | output common mode (mV) | 702 | 647 | 669 | 737 | 757 |
 | OTA current (uA) | 63.9 | 64.6 | 64.6 | 63.2 | 62.9 |
 | bias current, IBIAS excluded (uA) | 7.6 | 7.6 | 7.6 | 7.5 | 7.5 |
-| replica current I0 (pA) | 61.0 | 55.4 | 59.8 | 63.9 | 67.2 |
-| VPR (mV) | 468 | 343 | 531 | 445 | 643 |
 
 The noise rows are .noise estimates of the OTA alone, referred to the differential input. They
 miss the 10 nV/rtHz that the noise budget gives the OTA at 5 kHz. The input pair runs at a gm/Id
