@@ -51,7 +51,7 @@ every open item.
 
 ## Use
 
-You need ngspice, Python 3 with pytest, the SKY130 kit under `$PDK_ROOT`, and the `signoff` command, which
+You need ngspice, Python 3 with pytest and NumPy, the SKY130 kit under `$PDK_ROOT`, and the `signoff` command, which
 judges the channel against the specification's locked rows. Only a run whose last line reads SIGNOFF PASS
 is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
