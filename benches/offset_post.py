@@ -1,12 +1,10 @@
 """Residual input offset of the offset bench."""
 
-import math
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from tone_post import integrate  # noqa: E402
-from wrdata import MeasureError, main_guard, read_table, report, run_dir  # noqa: E402
+from wrdata import MeasureError, main_guard, read_table, report, run_dir, window_mean  # noqa: E402
 
 GAIN = 100.0
 CHOP_HZ = 5000.0
@@ -19,7 +17,7 @@ def input_offset(time, vout, start=START_S, periods=PERIODS, chop_hz=CHOP_HZ, ga
     stop = start + periods / chop_hz
     if time[0] > start or time[-1] < stop * (1 - 1e-9):
         raise MeasureError(f"record {time[0]:.4g} to {time[-1]:.4g} s does not cover {start:.4g} to {stop:.4g} s")
-    return integrate(time, vout, start, stop) / (stop - start) / gain
+    return window_mean(time, vout, start, stop) / gain
 
 
 def main():

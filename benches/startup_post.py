@@ -5,7 +5,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from wrdata import MeasureError, main_guard, read_table, report, run_dir  # noqa: E402
+from wrdata import MeasureError, main_guard, read_table, report, run_dir, window_mean  # noqa: E402
 
 RUN_END_S = 80e-3
 JUDGED_FROM_S = 50e-3
@@ -21,15 +21,6 @@ def value_at(time, value, instant):
     if stop == start:
         return value[index]
     return value[index - 1] + (value[index] - value[index - 1]) * (instant - start) / (stop - start)
-
-
-def window_mean(time, value, start, stop):
-    """Return the time-weighted mean of value from start to stop."""
-    points = [start] + [instant for instant in time if start < instant < stop] + [stop]
-    levels = [value_at(time, value, instant) for instant in points]
-    area = sum((points[index + 1] - points[index]) * (levels[index] + levels[index + 1]) / 2
-               for index in range(len(points) - 1))
-    return area / (stop - start)
 
 
 def measure(record_path, reference_path):

@@ -5,31 +5,11 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from wrdata import MeasureError, main_guard, read_table, report, run_dir  # noqa: E402
+from wrdata import MeasureError, integrate, main_guard, read_table, report, run_dir, window_mean  # noqa: E402
 
 TONE_HZ = 100.0
 CHOP_HZ = 5000.0
 WINDOW_S = 2 / TONE_HZ
-
-
-def integrate(time, values, start, stop):
-    """Trapezoidal integral of values over [start, stop], cutting the ends."""
-    total = 0.0
-    for index in range(1, len(time)):
-        left, right = time[index - 1], time[index]
-        if right <= start or left >= stop:
-            continue
-        span = right - left
-        if span <= 0:
-            continue
-
-        # clip the segment to the window
-        low, high = max(left, start), min(right, stop)
-        slope = (values[index] - values[index - 1]) / span
-        value_low = values[index - 1] + slope * (low - left)
-        value_high = values[index - 1] + slope * (high - left)
-        total += 0.5 * (value_low + value_high) * (high - low)
-    return total
 
 
 def fourier(time, values, start, stop, frequency):
@@ -74,7 +54,7 @@ def mean_current(time, current, chop_hz=CHOP_HZ, window=WINDOW_S):
     start = stop - periods / chop_hz
     if start < time[0]:
         raise MeasureError("record shorter than the current window")
-    return integrate(time, current, start, stop) / (stop - start)
+    return window_mean(time, current, start, stop)
 
 
 def ripple(time, vout, frequency=TONE_HZ, window=WINDOW_S):
@@ -82,7 +62,7 @@ def ripple(time, vout, frequency=TONE_HZ, window=WINDOW_S):
     stop = time[-1]
     start = stop - window
     sine, cosine = fourier(time, vout, start, stop, frequency)
-    mean = integrate(time, vout, start, stop) / (stop - start)
+    mean = window_mean(time, vout, start, stop)
     omega = 2 * math.pi * frequency
     rest = [
         value - mean - sine * math.sin(omega * moment) - cosine * math.cos(omega * moment)

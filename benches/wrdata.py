@@ -1,4 +1,4 @@
-"""Reader for ngspice wrdata tables."""
+"""Reading and averaging of ngspice wrdata records."""
 
 import math
 import os
@@ -51,6 +51,30 @@ def read_table(path, columns, min_rows=2):
         for name, value in zip(names, values):
             table[name].append(value)
     return {name: table[name.lower()] for name in columns}
+
+def integrate(time, values, start, stop):
+    """Trapezoidal integral of values over [start, stop], cutting the ends."""
+    total = 0.0
+    for index in range(1, len(time)):
+        left, right = time[index - 1], time[index]
+        if right <= start or left >= stop:
+            continue
+        span = right - left
+        if span <= 0:
+            continue
+
+        # clip the segment to the window
+        low, high = max(left, start), min(right, stop)
+        slope = (values[index] - values[index - 1]) / span
+        value_low = values[index - 1] + slope * (low - left)
+        value_high = values[index - 1] + slope * (high - left)
+        total += 0.5 * (value_low + value_high) * (high - low)
+    return total
+
+
+def window_mean(time, values, start, stop):
+    """Time-weighted mean of values over [start, stop]."""
+    return integrate(time, values, start, stop) / (stop - start)
 
 
 def report(name, value):
