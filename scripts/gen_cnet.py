@@ -60,7 +60,7 @@ def netlist(units):
     lines += [
         "",
         "* input bias pseudo-resistors, well and source at VCM as in the bias replica",
-        f"XRbp GP VPR VCM VCM {PSEUDO}  ; Ut/I0 of the replica, about 450 Mohm",
+        f"XRbp GP VPR VCM VCM {PSEUDO}  ; Ut/I0 of the 98 pA replica, an estimated 400 Mohm",
         f"XRbn GN VPR VCM VCM {PSEUDO}",
         "",
         "* feedback pseudo-resistor strings",
