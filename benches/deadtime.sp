@@ -14,6 +14,12 @@ Rclk CLKS CLK 1k
 * Device under test
 Xclk VDD 0 EN CLK P1 P1B P2 P2B pemca_clkgen
 
+* Clock routes to both quads, as in the channel
+Cwp1 P1 0 40f
+Cwp1b P1B 0 40f
+Cwp2 P2 0 40f
+Cwp2b P2B 0 40f
+
 * Input quad from the electrodes into the input capacitors
 Vel VEL 0 0.7
 Relp VEL INP 10k

@@ -44,6 +44,10 @@ Cwvbp vbp 0 30f
 Cwvbpc vbpc 0 30f
 Cwvbnc vbnc 0 30f
 Cwvbn vbn 0 30f
+Cwp1 p1 0 40f
+Cwp1b p1b 0 40f
+Cwp2 p2 0 40f
+Cwp2b p2b 0 40f
 
 * differential probes, between the OTA outputs and the feedback network and loads
 Vprobep oap op dc 0 ac 0

@@ -31,4 +31,11 @@ Cwvbpc VBPC VSS 30f
 Cwvbnc VBNC VSS 30f
 Cwvbn VBN VSS 30f
 
+* clock routes to both quads
+* About 200 um of met2 to each quad at 0.1 fF/um, outside the drawn cells.
+Cwp1 P1 VSS 40f
+Cwp1b P1B VSS 40f
+Cwp2 P2 VSS 40f
+Cwp2b P2B VSS 40f
+
 .ends pemca_channel

@@ -73,11 +73,4 @@ XC23P C23 C22 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1
 XC24N F2 C23 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=5 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
 XC24P F2 C23 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
 
-* Wire load of the gate nets
-* Estimate for about 200 um of met2 to each of the two quads at 0.1 fF/um
-C1 P1 VSS 40f
-C1B P1B VSS 40f
-C2 P2 VSS 40f
-C2B P2B VSS 40f
-
 .ends pemca_clkgen
