@@ -1,4 +1,4 @@
-PEMCA dead time at the chopper switch gates
+* PEMCA dead time at the chopper switch gates
 .include ../blocks/pemca_clkgen.spice
 .include ../blocks/pemca_chop.spice
 

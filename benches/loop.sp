@@ -1,4 +1,4 @@
-PEMCA OTA loop gain by Tian's probe
+* PEMCA OTA loop gain by Tian's probe
 .include ../blocks/pemca_clkgen.spice
 .include ../blocks/pemca_chop.spice
 .include ../blocks/pemca_cnet.spice
@@ -17,9 +17,11 @@ Rcm vcm0 vcm 10k
 Ccm vcm 0 100n
 
 * electrodes at the source common mode
+* relec = 1m stands for shorted electrodes and 1g for leads off
+.param relec=10k
 Vsrc src 0 0.7
-Relp src inp 10k
-Reln src inn 10k
+Relp src inp {relec}
+Reln src inn {relec}
 
 * channel from its blocks, with probes after the OTA outputs
 Xclk vdd 0 en clk p1 p1b p2 p2b pemca_clkgen
@@ -63,13 +65,16 @@ Vsensen oan senn dc 0 ac 0
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(xota.tail) @m.xota.xtail.msky130_fd_pr__pfet_01v8[id] v(oap) v(oan) i(vprobep) i(vproben)
-+ i(vsensep) i(vsensen)
++ i(vsensep) i(vsensen) @m.xota.xctlp.msky130_fd_pr__nfet_01v8[id] @m.xota.xctln.msky130_fd_pr__nfet_01v8[id]
 
-* operating point of the input pair's tail
+* operating point of the tail, the output common mode and the CMFB control sinks
 op
 let tail_vsd_mv = 1000*(v(vdd) - v(xota.tail))
 let tail_ua = 1e6*@m.xota.xtail.msky130_fd_pr__pfet_01v8[id]
-wrdata loop_op.txt tail_vsd_mv tail_ua
+let vocm_mv = 500*(v(oap) + v(oan))
+let ctlp_ua = 1e6*@m.xota.xctlp.msky130_fd_pr__nfet_01v8[id]
+let ctln_ua = 1e6*@m.xota.xctln.msky130_fd_pr__nfet_01v8[id]
+wrdata loop_op.txt tail_vsd_mv tail_ua vocm_mv ctlp_ua ctln_ua
 
 * differential voltage injection
 alter @vprobep[acmag] = 1

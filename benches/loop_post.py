@@ -7,6 +7,7 @@ import os
 from wrdata import MeasureError, main_guard, read_table, report, run_dir
 
 RUNS = ("v1r", "v1i", "i1r", "i1i", "v2r", "v2i", "i2r", "i2i")
+OPERATING_POINT = ["tail_vsd_mv", "tail_ua", "vocm_mv", "ctlp_ua", "ctln_ua"]
 
 
 def tian_loop_gain(v1, i1, v2, i2):
@@ -76,7 +77,7 @@ def main():
     folder = run_dir()
 
     # tail operating point
-    point = read_table(os.path.join(folder, "loop_op.txt"), ["tail_vsd_mv", "tail_ua"], min_rows=1)
+    point = read_table(os.path.join(folder, "loop_op.txt"), OPERATING_POINT, min_rows=1)
     print("loop_post: operating point read")
 
     # loop gains
@@ -92,6 +93,12 @@ def main():
     report("fc_cm_mhz", fc_cm / 1e6)
     report("tail_vsd_mv", point["tail_vsd_mv"][0])
     report("tail_ua", point["tail_ua"][0])
+    report("vocm_mv", point["vocm_mv"][0])
+
+    # both control sinks must stay inside their range, so report the lower and the higher
+    control = (point["ctlp_ua"][0], point["ctln_ua"][0])
+    report("cmfb_lo_ua", min(control))
+    report("cmfb_hi_ua", max(control))
 
 
 if __name__ == "__main__":

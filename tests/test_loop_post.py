@@ -48,8 +48,11 @@ def probe_runs(loop, frequency):
     return voltage_run[0], voltage_run[2], current_run[0], current_run[2]
 
 
-def write_case(folder, differential, common, tail=(250.0, 34.0)):
-    """Write loop_ac.txt and loop_op.txt as the bench's wrdata does."""
+def write_case(folder, differential, common, tail=(250.0, 34.0), control=(700.0, 1.8, 1.8)):
+    """Write loop_ac.txt and loop_op.txt as the bench's wrdata does.
+
+    control holds the output common mode in mV and the two control sink currents in uA.
+    """
     with open(os.path.join(folder, "loop_ac.txt"), "w") as handle:
         handle.write(" ".join(NAMES) + "\n")
         for frequency in frequencies():
@@ -59,8 +62,8 @@ def write_case(folder, differential, common, tail=(250.0, 34.0)):
                     row += [value.real, value.imag]
             handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
     with open(os.path.join(folder, "loop_op.txt"), "w") as handle:
-        handle.write("vdd tail_vsd_mv tail_ua\n")
-        handle.write(f"1.62 {tail[0]:.6e} {tail[1]:.6e}\n")
+        handle.write("vdd tail_vsd_mv tail_ua vocm_mv ctlp_ua ctln_ua\n")
+        handle.write(f"1.62 {tail[0]:.6e} {tail[1]:.6e} {control[0]:.6e} {control[1]:.6e} {control[2]:.6e}\n")
 
 
 def run(folder):
@@ -90,6 +93,17 @@ def test_two_pole_loops_give_their_margins(tmp_path):
     assert figures["fc_cm_mhz"] == pytest.approx(1.594, rel=0.01)
     assert figures["tail_vsd_mv"] == pytest.approx(252.4)
     assert figures["tail_ua"] == pytest.approx(34.6)
+
+
+@pytest.mark.parametrize("control_p, control_n", [(0.9, 2.7), (2.7, 0.9)])
+def test_control_sinks_give_lower_and_higher_in_both_orders(tmp_path, control_p, control_n):
+    write_case(tmp_path, two_pole(1000, 1e3, 4e6), two_pole(300, 1e4, 1e6),
+               control=(655.0, control_p, control_n))
+    status, figures, _ = run(tmp_path)
+    assert status == 0
+    assert figures["vocm_mv"] == pytest.approx(655.0)
+    assert figures["cmfb_lo_ua"] == pytest.approx(0.9)
+    assert figures["cmfb_hi_ua"] == pytest.approx(2.7)
 
 
 def test_positive_feedback_gets_no_margin(tmp_path):
@@ -148,6 +162,8 @@ def test_recorded_run_reads_back(tmp_path):
     assert figures["pm_diff_deg"] == pytest.approx(127.2, abs=0.5)
     assert figures["pm_cm_deg"] == pytest.approx(70.3, abs=0.5)
     assert figures["tail_ua"] == pytest.approx(34.23, abs=0.01)
+    assert figures["vocm_mv"] == pytest.approx(702.4, abs=0.1)
+    assert figures["cmfb_lo_ua"] == pytest.approx(1.681, abs=0.001)
 
 
 def test_missing_file_fails(tmp_path):
@@ -178,3 +194,13 @@ def test_missing_column_fails(tmp_path):
     status, _, error = run(tmp_path)
     assert status != 0
     assert "tail_vsd_mv" in error
+
+
+def test_missing_control_current_fails(tmp_path):
+    shutil.copy(os.path.join(CASES, "loop_tt", "loop_ac.txt"), tmp_path)
+    with open(os.path.join(tmp_path, "loop_op.txt"), "w") as handle:
+        handle.write("vdd tail_vsd_mv tail_ua vocm_mv ctlp_ua\n1.8 518.8 34.2 702.4 1.68\n")
+    status, figures, error = run(tmp_path)
+    assert status != 0
+    assert "ctln_ua" in error
+    assert figures == {}
