@@ -1,4 +1,4 @@
-PEMCA start-up bench
+* PEMCA start-up bench
 
 .include ../blocks/pemca_channel.spice
 

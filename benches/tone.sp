@@ -1,4 +1,4 @@
-PEMCA tone bench
+* PEMCA tone bench
 
 .include ../blocks/pemca_channel.spice
 

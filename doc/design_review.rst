@@ -4,7 +4,8 @@ Design review
 The plan of the channel was reviewed before any design work, and the cases below were found by working
 concrete examples through it. Each row gives the failing case, its severity, the fix (or the reason for
 none) and the testbench run that covers it. Rows 1 to 8 come from the first review of the plan, rows 9
-to 11 from a second reading of the plan and the specification.
+to 11 from a second reading of the plan and the specification, rows 12 to 14 from a review of the built
+channel, and row 15 from the review of the plan's drawn core.
 
 .. list-table::
    :header-rows: 1
@@ -79,10 +80,12 @@ to 11 from a second reading of the plan and the specification.
        every testbench simulates the schematic, so parasitics of a drawn chopper could move the offset
        unseen.
      - high
-     - The drawn core is not built yet. When it is, its extracted netlists must replace the schematic
-       ``pemca_clkgen`` and ``pemca_chop`` in the tone, offset, deadtime and start-up testbenches, and a
-       missing extraction must fail.
-     - ``signoff/pending`` (``drawn_core``).
+     - The clock generator and the quads are drawn (``make layout``), and their ``layout`` keys in
+       ``signoff/pemca.toml`` make every testbench of the channel simulate their extracted netlists. With
+       the drawing removed, ``signoff sim signoff/pemca.toml deadtime --corner tt`` gives no value for
+       either dead-time row, naming the missing layout.
+     - ``signoff run signoff/pemca.toml`` (gain, offset and dead-time rows, whose run folders hold the
+       extracted ``pemca_clkgen`` and ``pemca_chop``), and ``signoff run signoff/pemca_core.toml``.
    * - 10
      - A start-up error measured from the mean at the end of the same run passes any steady wrong level,
        for example GP and GN held 100 mV below VCM by too small an I0.
@@ -98,3 +101,40 @@ to 11 from a second reading of the plan and the specification.
        (``vos_signed_uv``) from the CI runs as required parameters, add both to its output, and fail when
        either is missing.
      - ``signoff/pending`` (``model``).
+   * - 12
+     - On a fresh machine, a clean clone and the README's test command stopped with "No module named
+       pytest".
+     - medium
+     - ``make test`` makes its own virtual environment under ``build/venv`` with pytest and NumPy on
+       first use, and ``.ci/run`` calls the same command with an empty home.
+     - ``.ci/run`` on a clean clone.
+   * - 13
+     - The tone record's supply current rings from one time point to the next between 48.8 and 96.1 uA at
+       tt, which the trapezoidal integration makes of the current in the 1 ohm supply resistor.
+     - low
+     - The tone testbench reports the mean over whole chopper periods (72.48 uA). A run of the same deck
+       with gear integration holds 72.47 uA between edges, with the same mean and a gain of 39.962 dB
+       against 39.962 dB, so the figure is taken from the mean.
+     - The tone testbench at tt (row ``supply_current``), and the gear run recorded in
+       ``doc/design_notes.md``.
+   * - 14
+     - The differential loop crosses over at 0.41 MHz at tt, where the electrodes' 10 kohm in series with
+       Cin add phase lead, so a margin of 126 degrees may hide a low one with shorted electrodes or the
+       leads off.
+     - medium
+     - None needed. With 1 mohm electrodes the differential margin is 107.9 degrees at ss_hot and 114.2 at
+       ff_cold, and with 1 Gohm (leads off) 77.2 and 80.9 degrees.
+     - The loop testbench at every corner with both electrode values (row ``pm_diff_electrodes``), and
+       ``make loop-cases``, which records ss_hot and ff_cold in ``doc/records/``.
+   * - 15
+     - Once the core is drawn, a planted fault that patches only a schematic of a drawn block, or a layout
+       script without redrawing, leaves the extracted netlist as it was, so no row fails. The clock-route
+       estimates inside ``pemca_clkgen`` would also vanish from every testbench with its extraction (about
+       0.05 ns of dead time).
+     - high
+     - Every fault that touches a drawn block has ``build = "make layout"``, the layout script writes only
+       relative paths, and the short dead-time fault patches the chain length in both the schematic and
+       the layout script. The 40 fF route estimates on P1, P1B, P2 and P2B sit in ``pemca_channel`` and in
+       the deadtime and loop testbenches.
+     - The faults check of ``signoff/pemca.toml`` (``short_dead_time``) and of ``signoff/pemca_core.toml``
+       (``quad_gate_on_wrong_phase``) in CI.

@@ -34,6 +34,9 @@ OVERLAP = 0.3
 JUNCTION_AREA = 1.0
 JUNCTION_PERIMETER = 0.1
 
+# Route estimates of the gate nets to both quads, as placed in pemca_channel (fF)
+ROUTE_FF = {"P1": 40, "P1B": 40, "P2": 40, "P2B": 40}
+
 # Dead-time paths: output net, edge, pulling devices in series
 PATHS = {
     "dead21": {
@@ -184,6 +187,7 @@ def net_load(net, devices, capacitors):
                 femto += OVERLAP * device["w"]
     femto += sum(value * 1e15 for cell, node, value in capacitors
                  if cell == "pemca_clkgen" and node == net)
+    femto += ROUTE_FF.get(net, 0)
     return femto * 1e-15
 
 

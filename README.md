@@ -21,37 +21,58 @@ moved to 5 kHz: the OTA's offset, its flicker noise and the chopper ripple.
 
 ## Results
 
-Every figure below is from the schematic (transistors with estimated wire loads, no layout extracted), run
-with `signoff sim signoff/pemca.toml BENCH --corner CORNER`. Offset is the worst of 10 fixed-seed mismatch
-samples. Noise is a .noise estimate with the clock held in phase 1, folded from the chopper frequency and
-its odd harmonics up to the 15th.
+The figures below come from `signoff run signoff/pemca.toml`, with the drawn clock generator and both
+chopper quads extracted from their layouts (`make layout`) and the other four blocks simulated from their
+schematics with estimated wire loads. The sign-off report labels a row "on the schematic" whenever its
+testbench holds a block that is not drawn, so only the dead-time rows, whose testbench holds the drawn
+core alone, read as extracted there. Offset is the worst of 10 fixed-seed mismatch samples. Noise is a
+.noise estimate with the clock held in phase 1, folded from the chopper frequency and its odd harmonics up
+to the 15th.
 
-| Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Testbench |
-|---|---|---|---|---|---|---|---|
-| gain at 100 Hz (dB) | 39.5 to 40.5 | 39.96 | 39.79 | 39.80 | 40.17 | 40.14 | tone |
-| input noise, 0.5 to 150 Hz (nV/rtHz) | 40 or less | 31.0 | 29.1 | 32.1 | 31.8 | 36.9 | noise |
-| residual offset (uV) | 20 or less | 0.063 | 0.18 | 0.22 | 0.022 | 0.0092 | offset |
-| dead time, phase 1 to 2 (ns) | 3 to 12 | 5.99 | 8.43 | 9.39 | 4.01 | 4.64 | deadtime |
-| dead time, phase 2 to 1 (ns) | 3 to 12 | 5.99 | 8.43 | 9.39 | 4.01 | 4.65 | deadtime |
-| differential phase margin (deg) | 60 or more | 126.5 | 127.5 | 125.4 | 129.0 | 128.8 | loop |
-| common-mode phase margin (deg) | 60 or more | 70.9 | 74.2 | 75.1 | 71.9 | 74.6 | loop |
-| input common-mode error after start-up (mV) | 10 or less | 3.5 | 2.5 | 3.2 | 4.5 | 4.3 | startup |
-| supply current (uA) | 120 or less, tt | 72.5 | 73.2 | 73.2 | 71.7 | 71.6 | tone |
+| Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Testbench | Netlist |
+|---|---|---|---|---|---|---|---|---|
+| gain at 100 Hz (dB) | 39.5 to 40.5 | 39.96 | 39.78 | 39.80 | 40.17 | 40.14 | tone | extracted core |
+| input noise, 0.5 to 150 Hz (nV/rtHz) | 40 or less | 31.0 | 29.1 | 32.1 | 31.8 | 36.9 | noise | extracted core |
+| residual offset (uV) | 20 or less | 0.049 | 0.56 | 0.39 | 0.028 | 0.016 | offset | extracted core |
+| dead time, phase 1 to 2 (ns) | 3 to 12 | 6.73 | 9.53 | 10.56 | 4.51 | 5.19 | deadtime | extracted core |
+| dead time, phase 2 to 1 (ns) | 3 to 12 | 6.74 | 9.55 | 10.57 | 4.51 | 5.19 | deadtime | extracted core |
+| differential phase margin (deg) | 60 or more | 126.3 | 127.3 | 125.3 | 128.8 | 128.7 | loop | extracted core |
+| common-mode phase margin (deg) | 60 or more | 71.0 | 74.3 | 75.2 | 72.0 | 74.7 | loop | extracted core |
+| input common-mode error after start-up (mV) | 10 or less | 3.6 | 2.5 | 2.6 | 4.8 | 4.5 | startup | extracted core |
+| supply current (uA) | 120 or less, tt | 72.5 | 73.2 | 73.2 | 71.7 | 71.6 | tone | extracted core |
 
-The noise stretch goal of 30 nV/rtHz is missed at every corner but ss_cold, and the offset stretch goal of
-5 uV is met at every corner. The residual offset lies three orders of magnitude below its limit. To check
-that the offset testbench sees a real input offset, a copy of its tt deck was run once with a 10 uV
-differential source added in series with one electrode, and it read back 10.2 uV of the right sign.
+"Extracted core" means the extracted `pemca_clkgen` and `pemca_chop` with the schematic of the rest. The noise stretch goal of 30 nV/rtHz is
+missed at every corner but ss_cold, and the offset stretch goal of 5 uV is met at every corner. To check
+that the offset testbench sees a real input offset, a copy of its tt deck was run once on the schematic
+with a 10 uV differential source added in series with one electrode, and it read back 10.2 uV of the
+right sign.
+
+The mismatch rows of the dead time, the loop margins, the OTA output common mode and the CMFB control
+currents run 10 fixed-seed samples at every corner in CI. The crossings of the supply, temperature and
+passive ranges (`make crossings`) and the channel's gain and start-up over 10 mismatch samples
+(`make mismatch-records`) were run on the schematic before the core was drawn, and their records are in
+`doc/records/`.
 
 Started 100 mV below VCM at ss_cold, the input common mode is 7.7 mV from its operating point after 50 ms,
-and after an enable toggle 2.5 mV (`make startup-cases`, records in `doc/records/`).
+and after an enable toggle 2.5 mV (`make startup-cases`, schematic, records in `doc/records/`).
 
-The real-number model and its gain row are not built yet, nor is the drawn core. `signoff/pending` lists
-every open item.
+## Drawn core
+
+| Block | Area (um2) | Wiring (fF) | Layout |
+|---|---|---|---|
+| `pemca_clkgen` | 380.57 | 51.97 | ![pemca_clkgen](doc/pemca_clkgen.png) |
+| `pemca_chop` | 202.22 | 62.14 | ![pemca_chop](doc/pemca_chop.png) |
+
+The core (one clock generator and two quads) covers 785.01 um2 of drawn cells, from the areas of
+`signoff run signoff/pemca_core.toml`, which also checks DRC, LVS and the dead time of the clock
+generator driving two drawn quads. `make layout-png` renders the pictures from the GDS that sign-off
+writes.
+
+The real-number model and its gain row are not built yet. `signoff/pending` lists every open item.
 
 ## Use
 
-You need ngspice, Python 3 with pytest and NumPy, the SKY130 kit under `$PDK_ROOT`, and the `signoff` command, which
+You need ngspice, Magic, Python 3, the SKY130 kit under `$PDK_ROOT`, and the `signoff` command, which
 judges the channel against the specification's locked rows. Only a run whose last line reads SIGNOFF PASS
 is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
@@ -62,7 +83,8 @@ the ripple):
 make tone
 ```
 
-Run the tests of the measurements and the sizing script:
+`make tone` draws the core first. Run the tests of the measurements and the sizing script, which make
+their own Python environment with pytest and NumPy under `build/venv` on first use:
 
 ```
 make test
@@ -71,7 +93,9 @@ make test
 `make signoff` runs the whole sign-off, `make sim BENCH=noise CORNER=ff_hot` runs one testbench at one
 corner, `make startup-cases` records the start-up from 100 mV below VCM and across an enable toggle at
 ss_cold in `doc/records/`, and `make alpha` runs the alpha-power fit and prints its dead-time prediction.
-CI (`.ci/run`) runs the tests, then `signoff run` on every configuration in `signoff/`, and prints
+`make loop-cases` records the loop margins with shorted electrodes and with the leads off, `make crossings`
+and `make mismatch-records` record the runs that are too long for CI. CI (`.ci/run`) runs the tests,
+draws the core, then runs `signoff run` on every configuration in `signoff/`, and prints
 `signoff/pending`.
 
 ## Ports
@@ -91,9 +115,10 @@ CI (`.ci/run`) runs the tests, then `signoff run` on every configuration in `sig
 | Folder | Contents |
 |---|---|
 | `blocks/` | one SPICE subcircuit a file: `pemca_clkgen`, `pemca_chop`, `pemca_cnet`, `pemca_ota`, `pemca_bias`, `pemca_lpf` and the top `pemca_channel` |
+| `layout/` | the Magic script that draws the core, one file a drawn block |
 | `benches/` | the ngspice testbenches and the post scripts that measure their records |
-| `scripts/` | the alpha-power sizing script and the generators of `pemca_cnet` and `pemca_lpf` |
-| `signoff/` | the locked rows and corners, the configuration and the pending list |
+| `scripts/` | the alpha-power sizing script, the generators of `pemca_cnet` and `pemca_lpf`, and the layout renderer |
+| `signoff/` | the locked rows and corners, the channel's and the drawn core's configurations and the pending list |
 | `tests/` | tests of the measurements and the sizing script, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | block notes, the design review, the design notes and recorded runs |
 

@@ -113,3 +113,30 @@ recorded with `signoff sim signoff/pemca.toml startup --corner ss_cold --at star
 The third attempt divides the replica current by 14 instead of 24 in the last mirror of `pemca_bias`. It
 lowers Rb and raises the pseudo-resistor noise, so the noise at ff_hot rose from 35.1 to 36.9 nV/rtHz
 (`signoff sim signoff/pemca.toml noise --corner ff_hot`).
+
+**Supply current rings from point to point.** In the tone record at tt, the current through the 1 ohm
+supply resistor jumps between 48.8 and 96.1 uA from one time point to the next between clock edges. The
+trapezoidal integration rings on the supply node's current, while the charge that it carries is right. The
+tone testbench reports the mean over whole chopper periods, 72.48 uA. A copy of the deck with
+`option method=gear` holds the current at 72.47 uA between edges, with the same mean (72.48 uA) and the
+same gain (39.962 dB against 39.962 dB). Both runs are `signoff sim` at tt on the schematic. Any supply
+current that is plotted or passed on is taken from the period mean.
+
+## Drawn core
+
+**Dead time longer once drawn.** With the extracted clock generator and quads in place of the schematic,
+the dead time rose from 5.99 to 6.73 ns at tt and from 9.39 to 10.56 ns at ss_hot, which leaves 12 % to
+the 12 ns limit (`signoff sim signoff/pemca.toml deadtime --corner CORNER`, extracted core). The drawn
+wiring adds about 52 fF inside the generator and 10 fF on each gate net inside each quad, on top of the
+40 fF route estimates. No change was made, and the alpha-power prediction, which counts no drawn wiring,
+now reads 18 to 20 % low.
+
+**Gate nets of the quad not wired exactly alike.** With each signal net joining two neighbouring
+quadrants, P1 and P2 fall on the diagonals of the 2 x 2 array and must cross, so the four gate nets run
+as parallel tracks whose stubs lengthen outward. They carry 9.73 to 10.79 fF against 10.35 to 10.45 fF on
+the four signal nets. The order P1, P2, P1B, P2B keeps each pair of like phases one track apart.
+
+**Mismatch reruns differ from sign-off's.** A sample's `run.sp`, rerun by hand in its folder, gave another
+operating point (VPR of 0.305 V against 0.326 V), because sign-off's runs read a `.spiceinit` that sets
+`ngbehavior=hsa`. A hand rerun of a sign-off deck must point `SPICE_USERINIT_DIR` at the run's own
+`spice` folder.
