@@ -140,3 +140,17 @@ the four signal nets. The order P1, P2, P1B, P2B keeps each pair of like phases 
 operating point (VPR of 0.305 V against 0.326 V), because sign-off's runs read a `.spiceinit` that sets
 `ngbehavior=hsa`. A hand rerun of a sign-off deck must point `SPICE_USERINIT_DIR` at the run's own
 `spice` folder.
+
+## Mismatch
+
+**Start-up stuck in one of ten samples.** Over 10 mismatch samples at ss_cold (`make mismatch-records`,
+schematic), nine start-ups end 2.4 to 2.5 mV from the operating point, but sample 8 ends 12.97 mV away,
+against the 10 mV limit. A 240 ms rerun of that sample shows why. During the first 20 ms the OTA outputs
+swing up to 400 mV apart while the common-mode and differential loops settle, and the exponential
+conduction of the Rf strings pumps their inner nodes down. In the ON-to-GN string of this sample, five
+inner nodes reach 7 to 25 mV and stay there. With both terminals of those devices far below VPR plus a
+threshold, they conduct only leakage, so the string is open, the OTA outputs settle 111 mV apart, and the
+input common mode sits 10.5 mV below its operating point, unchanged from 80 to 240 ms. The same sample
+started from its operating point holds within 0.2 mV. The fix is a power-on preset that pulls VPR low for
+the first milliseconds, so that every pseudo-resistor conducts hard and the strings reset to their ends.
+It is a new block, so the case is listed in `signoff/pending` with its figure.
