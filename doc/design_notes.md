@@ -150,7 +150,7 @@ swing up to 400 mV apart while the common-mode and differential loops settle, an
 conduction of the Rf strings pumps their inner nodes down. In the ON-to-GN string of this sample, five
 inner nodes reach 7 to 25 mV and stay there. With both terminals of those devices far below VPR plus a
 threshold, they conduct only leakage, so the string is open, the OTA outputs settle 111 mV apart, and the
-input common mode sits 10.5 mV below its operating point, unchanged from 80 to 240 ms. The same sample
-started from its operating point holds within 0.2 mV. The fix is a power-on preset that pulls VPR low for
+input common mode sits 10.5 mV below its operating point, unchanged from 80 to 240 ms. The same sample,
+started from its operating point with the supply already up, stays within 0.4 mV of it over 20 ms. The fix is a power-on preset that pulls VPR low for
 the first milliseconds, so that every pseudo-resistor conducts hard and the strings reset to their ends.
 It is a new block, so the case is listed in `signoff/pending` with its figure.
