@@ -26,9 +26,55 @@ Xinn6 foldp INN tail tail sky130_fd_pr__pfet_01v8 W=800 L=0.25 nf=80 ad=116 as=1
 Xinn7 foldp INN tail tail sky130_fd_pr__pfet_01v8 W=800 L=0.25 nf=80 ad=116 as=118.9 pd=823.2 ps=843.8
 
 * folding sinks
-XsinkP foldp VBN VSS VSS sky130_fd_pr__nfet_01v8 W=42.5 L=20 ad=12.33 as=12.33 pd=85.58 ps=85.58  ; 24 uA at 0.3 V overdrive keeps gm and flicker low
-XsinkN foldn VBN VSS VSS sky130_fd_pr__nfet_01v8 W=42.5 L=20 ad=12.33 as=12.33 pd=85.58 ps=85.58
-XctlP foldp CMC VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; about 2 uA a side, 0 to 3.6 uA in range; a larger share speeds up the CMFB loop
+XsinkP0 foldp VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; 24 uA as 24 fingers of the 2/20 bias diode, so that the kit's narrow-width shift cancels at every corner
+XsinkP1 foldp VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XsinkP2 foldp VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XsinkP3 foldp VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XsinkP4 foldp VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XsinkP5 foldp VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XsinkP6 foldp VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XsinkP7 foldp VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XsinkP8 foldp VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XsinkP9 foldp VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XsinkP10 foldp VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XsinkP11 foldp VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XsinkP12 foldp VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XsinkP13 foldp VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XsinkP14 foldp VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XsinkP15 foldp VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XsinkP16 foldp VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XsinkP17 foldp VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XsinkP18 foldp VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XsinkP19 foldp VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XsinkP20 foldp VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XsinkP21 foldp VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XsinkP22 foldp VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XsinkP23 foldp VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XsinkN0 foldn VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XsinkN1 foldn VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XsinkN2 foldn VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XsinkN3 foldn VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XsinkN4 foldn VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XsinkN5 foldn VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XsinkN6 foldn VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XsinkN7 foldn VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XsinkN8 foldn VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XsinkN9 foldn VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XsinkN10 foldn VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XsinkN11 foldn VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XsinkN12 foldn VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XsinkN13 foldn VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XsinkN14 foldn VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XsinkN15 foldn VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XsinkN16 foldn VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XsinkN17 foldn VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XsinkN18 foldn VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XsinkN19 foldn VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XsinkN20 foldn VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XsinkN21 foldn VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XsinkN22 foldn VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XsinkN23 foldn VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XctlP foldp CMC VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; about 2 uA a side, 0 to 4 uA in range; a larger share speeds up the CMFB loop
 XctlN foldn CMC VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * NMOS cascodes
@@ -58,7 +104,7 @@ XcompP OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16  ; 0.5 pF puts the CMFB cro
 XcompN OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * CMFB diode loads
-Xdiodex cmx cmx VSS VSS sky130_fd_pr__nfet_01v8 W=14 L=8 ad=4.06 as=4.06 pd=28.58 ps=28.58  ; balances the other diode
-Xdiodey CMC CMC VSS VSS sky130_fd_pr__nfet_01v8 W=14 L=8 ad=4.06 as=4.06 pd=28.58 ps=28.58  ; 6 uA sets 1.8 uA in each control sink
+Xdiodex cmx cmx VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=8 ad=3.48 as=3.48 pd=24.58 ps=24.58  ; balances the other diode
+Xdiodey CMC CMC VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=8 ad=3.48 as=3.48 pd=24.58 ps=24.58  ; 6 uA sets 2 uA in each control sink, which centres the output common mode over the corners
 
 .ends pemca_ota

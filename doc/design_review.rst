@@ -5,7 +5,8 @@ The plan of the channel was reviewed before any design work, and the cases below
 concrete examples through it. Each row gives the failing case, its severity, the fix (or the reason for
 none) and the testbench run that covers it. Rows 1 to 8 come from the first review of the plan, rows 9
 to 11 from a second reading of the plan and the specification, rows 12 to 14 from a review of the built
-channel, and row 15 from the review of the plan's drawn core.
+channel, row 15 from the review of the plan's drawn core, and row 16 from the channel's start-up over
+mismatch.
 
 .. list-table::
    :header-rows: 1
@@ -122,8 +123,8 @@ channel, and row 15 from the review of the plan's drawn core.
        Cin add phase lead, so a margin of 126 degrees may hide a low one with shorted electrodes or the
        leads off.
      - medium
-     - None needed. With 1 mohm electrodes the differential margin is 107.9 degrees at ss_hot and 114.2 at
-       ff_cold, and with 1 Gohm (leads off) 77.2 and 80.9 degrees.
+     - None needed. With 1 mohm electrodes the differential margin is 107.5 degrees at ss_hot and 114.1 at
+       ff_cold, and with 1 Gohm (leads off) 76.4 and 81.2 degrees (extracted core).
      - The loop testbench at every corner with both electrode values (row ``pm_diff_electrodes``), and
        ``make loop-cases``, which records ss_hot and ff_cold in ``doc/records/``.
    * - 15
@@ -138,3 +139,14 @@ channel, and row 15 from the review of the plan's drawn core.
        the deadtime and loop testbenches.
      - The faults check of ``signoff/pemca.toml`` (``short_dead_time``) and of ``signoff/pemca_core.toml``
        (``quad_gate_on_wrong_phase``) in CI.
+   * - 16
+     - After the supply ramp, the OTA outputs swing up to 400 mV apart while the loops settle, and the
+       exponential conduction of an Rf string can pump its inner nodes to near 0 V, where every device
+       of the string is off. One of ten mismatch samples at ss_cold latched so, with the input common
+       mode 12.97 mV from its operating point against 10 mV.
+     - medium
+     - None yet. A power-on preset that pulls VPR low for the first milliseconds would reset the
+       strings, but it is a new block. With the OTA output common mode centred (folding sinks made of
+       the IBIAS diode's fingers), the ten samples end 2.39 to 2.48 mV from their operating points.
+     - ``make mismatch-records`` (``doc/records/mismatch/startup_mm_ss_cold.txt``), and the start-up
+       testbench at every corner in CI (row ``startup_cm``).

@@ -31,15 +31,15 @@ to the 15th.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Testbench | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| gain at 100 Hz (dB) | 39.5 to 40.5 | 39.96 | 39.78 | 39.80 | 40.17 | 40.14 | tone | extracted core |
-| input noise, 0.5 to 150 Hz (nV/rtHz) | 40 or less | 31.0 | 29.1 | 32.1 | 31.8 | 36.9 | noise | extracted core |
-| residual offset (uV) | 20 or less | 0.049 | 0.56 | 0.39 | 0.028 | 0.016 | offset | extracted core |
+| gain at 100 Hz (dB) | 39.5 to 40.5 | 39.98 | 40.04 | 39.99 | 39.91 | 39.86 | tone | extracted core |
+| input noise, 0.5 to 150 Hz (nV/rtHz) | 40 or less | 31.1 | 29.9 | 32.6 | 30.9 | 35.0 | noise | extracted core |
+| residual offset (uV) | 20 or less | 0.055 | 0.36 | 0.21 | 0.014 | 0.015 | offset | extracted core |
 | dead time, phase 1 to 2 (ns) | 3 to 12 | 6.73 | 9.53 | 10.56 | 4.51 | 5.19 | deadtime | extracted core |
 | dead time, phase 2 to 1 (ns) | 3 to 12 | 6.74 | 9.55 | 10.57 | 4.51 | 5.19 | deadtime | extracted core |
-| differential phase margin (deg) | 60 or more | 126.3 | 127.3 | 125.3 | 128.8 | 128.7 | loop | extracted core |
-| common-mode phase margin (deg) | 60 or more | 71.0 | 74.3 | 75.2 | 72.0 | 74.7 | loop | extracted core |
-| input common-mode error after start-up (mV) | 10 or less | 3.6 | 2.5 | 2.6 | 4.8 | 4.5 | startup | extracted core |
-| supply current (uA) | 120 or less, tt | 72.5 | 73.2 | 73.2 | 71.7 | 71.6 | tone | extracted core |
+| differential phase margin (deg) | 60 or more | 126.2 | 127.4 | 125.5 | 128.8 | 128.5 | loop | extracted core |
+| common-mode phase margin (deg) | 60 or more | 66.6 | 67.0 | 68.7 | 65.0 | 69.4 | loop | extracted core |
+| input common-mode error after start-up (mV) | 10 or less | 3.5 | 2.5 | 2.5 | 4.8 | 4.6 | startup | extracted core |
+| supply current (uA) | 120 or less, tt | 72.5 | 73.1 | 73.2 | 71.7 | 71.7 | tone | extracted core |
 
 "Extracted core" means the extracted `pemca_clkgen` and `pemca_chop` with the schematic of the rest. The noise stretch goal of 30 nV/rtHz is
 missed at every corner but ss_cold, and the offset stretch goal of 5 uV is met at every corner. To check
@@ -49,9 +49,12 @@ right sign.
 
 The mismatch rows of the dead time, the loop margins, the OTA output common mode and the CMFB control
 currents run 10 fixed-seed samples at every corner in CI. The crossings of the supply, temperature and
-passive ranges (`make crossings`) and the channel's gain and start-up over 10 mismatch samples
-(`make mismatch-records`) were run on the schematic before the core was drawn, and their records are in
-`doc/records/`.
+passive ranges (`make crossings`: ss at 1.98 V and 0 C, ff at 1.62 V and 70 C, ss at 1.62 V and 0 C with
+res and cap low, ff at 1.98 V and 70 C with res and cap high) and the channel's gain at tt and start-up at
+ss_cold over 10 mismatch samples (`make mismatch-records`) run outside CI with the extracted core, and
+their records are in `doc/records/`. Every row is met there. The narrowest margin is the common-mode phase
+margin of 62.8 degrees at ss with 1.62 V, 0 C and res and cap low. Over mismatch the gain at tt spans
+39.90 to 40.10 dB and the start-up error at ss_cold 2.39 to 2.48 mV.
 
 Started 100 mV below VCM at ss_cold, the input common mode is 7.7 mV from its operating point after 50 ms,
 and after an enable toggle 2.5 mV (`make startup-cases`, schematic, records in `doc/records/`).

@@ -153,4 +153,30 @@ threshold, they conduct only leakage, so the string is open, the OTA outputs set
 input common mode sits 10.5 mV below its operating point, unchanged from 80 to 240 ms. The same sample,
 started from its operating point with the supply already up, stays within 0.4 mV of it over 20 ms. The fix is a power-on preset that pulls VPR low for
 the first milliseconds, so that every pseudo-resistor conducts hard and the strings reset to their ends.
-It is a new block, so the case is listed in `signoff/pending` with its figure.
+It is a new block and is not built. After the change of the folding sinks below, the ten samples end 2.39
+to 2.48 mV from their operating points (`make mismatch-records`, extracted core). The sinks' new fingers
+change the draws of every sample, so this shows only that none of these ten latches, not that the latch
+is gone. The case stays in the design review as an open hazard.
+
+**Output common mode outside 600 to 800 mV.** The first CI run of the mismatch rows at every corner gave
+an OTA output common mode of 581 mV at ss_cold (sample 6) and up to 790 mV at ff_hot, a spread of 209 mV
+against a window of 200 mV. The output common mode moved about 10 mV for each 0.1 uA that the control
+sinks had to make up, and the control current needed ranged from 0.47 uA at ss_cold to 2.58 uA at
+ff_hot. Most of that range came from the corners, not from mismatch. The folding sinks were one 42.5 um
+wide device mirrored from the 2 um wide IBIAS diode, and the kit shifts the threshold of narrow devices
+differently at each corner. Four attempts were run with `signoff sim signoff/pemca.toml loop_mm --corner
+CORNER --samples 10` (extracted core):
+
+| Attempt | Change | Output common mode (mV) | Control current (uA) | Common-mode margin (deg) |
+|---|---|---|---|---|
+| 1 | control share 8/14, sinks narrowed to match | 651 to 728 | 2.2 to 4.2 | 40 to 44 |
+| 2 | as 1, with 1.0 pF and then 1.5 pF on each output | 651 to 728 | 2.2 to 4.2 | 53 to 58, then 60 to 64 |
+| 3 | control share 6/14 and 1.0 pF on each output | 608 to 724 | 1.00 to 3.09 | 63 to 74 |
+| 4 | share 4/14, each sink 24 fingers of the 2/20 diode, CMFB diodes 12/8 | 650 to 752 | 1.33 to 2.68 | 64.9 to 71.7 |
+
+The first two lose the common-mode margin, and the third meets every row with only 8 mV and 0.15 uA to
+spare. The fourth was kept. Its sinks track the IBIAS diode over the corners, so the control current needed no
+longer spreads with the corner, and the narrower CMFB diodes (4/12) centre the output near VCM. It keeps
+the 0.5 pF on each output and the common-mode crossover near 1.4 to 1.8 MHz. The gain now spans 39.86 to
+40.04 dB over the corners instead of 39.78 to 40.17 dB, the ripple at ff_hot fell from 2.8 to 0.34 mV,
+and the noise at ff_hot from 36.9 to 35.0 nV/rtHz (`signoff run signoff/pemca.toml`, extracted core).

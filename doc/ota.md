@@ -39,16 +39,16 @@ open the common-mode loop between the outputs and the sense pairs, where the who
 |---|---|---|---|
 | tail | 640/4, nf 32 | 34 uA | 16 bias units, low VSD saturation, long L against flicker |
 | input pair | 8 x 800/0.25, nf 80, each side | 17 uA | short L for headroom at VCM, 1600 um2 of gate for flicker, 9 pF of input capacitance |
-| folding sinks | 42.5/20 | 24 uA | 0.3 V overdrive keeps their gm and noise low |
-| control sinks | 4/8 | 0 to 3.6 uA, about 2 uA | a small share keeps the CMFB loop slow enough |
+| folding sinks | 24 fingers of 2/20 | 24 uA | 0.3 V overdrive keeps their gm and noise low; fingers equal to the IBIAS diode track it over the corners |
+| control sinks | 4/8 | 0 to 4 uA, about 2 uA | a small share keeps the CMFB loop slow enough |
 | NMOS cascodes | 128/8, nf 16 | 8 uA | long L for 80 dB of gain |
 | PMOS loads | 160/4, nf 8 | 8 uA | same density as the tail, large area for flicker |
 | PMOS cascodes | 40/0.5, nf 4 | 8 uA | weak inversion, little headroom needed |
 | CMFB tails | 120/4, nf 4 | 6 uA each | OTA total within 65 uA |
 | CMFB sense pairs | 100/0.18, nf 10 | 3 uA | gates at VCM, so short |
-| CMFB diodes | 14/8 | 6 uA | mirror 0.29 of the sense current into the control sinks |
+| CMFB diodes | 12/8 | 6 uA | mirror a third of the sense current into the control sinks |
 | compensation | 16 x 16 MIM, each output | | 0.5 pF for 60 degrees of common-mode margin |
-| IBIAS diode | 2/20 | 1 uA | same L and density as the folding sinks |
+| IBIAS diode | 2/20 | 1 uA | the unit finger of the folding sinks |
 | VBP diode | 40/4, nf 2 | 2 uA | unit of every PMOS current source |
 | VBNC, VBPC | self-cascode diodes | 2 uA each | folding node near 0.35 V, load VSD near 0.25 V |
 | VPR chain | 8/8 fingers, ratios 25, 35, 14 | 1.2 uA to 98 pA | equal fingers keep the ratio over the corners |
@@ -64,27 +64,28 @@ times over the corners.
 
 ## Measured figures
 
-All figures are from the schematic. The loop figures come from
-`signoff sim signoff/pemca.toml loop --corner CORNER`, with the real feedback network, the chopper
-switches held in phase 1, the low-pass filter and 2 pF at each output. The other rows come from
-design-time ngspice decks of the OTA and bias alone, with inputs at VCM, a 0.3 pF load on each output
-and the corner's supply and temperature. Those decks are not kept in the project, so the channel's
-testbenches are the reference for every figure that the specification judges.
+The loop figures (phase margins, crossovers, tail and output common mode) come from the loop testbench
+of `signoff run signoff/pemca.toml`, with the real feedback network, the extracted chopper quads held in
+phase 1, the low-pass filter and 2 pF at each output. The other rows come from design-time ngspice decks
+of the OTA and bias alone, on the schematic, with inputs at VCM, a 0.3 pF load on each output and the
+corner's supply and temperature. Those decks ran before the folding sinks were split into fingers and
+the CMFB diodes narrowed to 12/8, and they are not kept in the project, so the channel's testbenches
+are the reference for every figure that the specification judges.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| differential phase margin (deg) | 126.5 | 127.5 | 125.4 | 129.0 | 128.8 |
-| differential crossover (MHz) | 0.41 | 0.42 | 0.35 | 0.42 | 0.37 |
-| common-mode phase margin (deg) | 70.9 | 74.2 | 75.1 | 71.9 | 74.6 |
-| common-mode crossover (MHz) | 1.38 | 1.23 | 1.10 | 1.44 | 1.16 |
-| tail source-drain voltage (mV) | 519 | 243 | 409 | 665 | 829 |
+| differential phase margin (deg) | 126.2 | 127.4 | 125.5 | 128.8 | 128.5 |
+| differential crossover (MHz) | 0.40 | 0.42 | 0.37 | 0.41 | 0.34 |
+| common-mode phase margin (deg) | 66.6 | 67.0 | 68.7 | 65.0 | 69.4 |
+| common-mode crossover (MHz) | 1.62 | 1.71 | 1.42 | 1.79 | 1.39 |
+| tail source-drain voltage (mV) | 519 | 238 | 406 | 670 | 838 |
 | tail current (uA) | 34.2 | 34.6 | 34.6 | 33.9 | 33.7 |
 | open-loop gain A0 (dB) | 80.2 | 79.5 | 78.1 | 80.0 | 80.1 |
 | gain-bandwidth, at 1 MHz (MHz) | 55.6 | 57.6 | 50.1 | 54.4 | 51.6 |
 | input capacitance a side (pF) | 9.1 | 8.9 | 8.8 | 8.9 | 9.0 |
 | input noise at 5 kHz (nV/rtHz) | 18.0 | 16.9 | 18.3 | 18.8 | 19.6 |
 | input noise at 100 kHz (nV/rtHz) | 13.1 | 12.1 | 14.1 | 13.1 | 14.7 |
-| output common mode (mV) | 702 | 647 | 669 | 737 | 757 |
+| output common mode (mV) | 705 | 726 | 719 | 689 | 669 |
 | OTA current (uA) | 63.9 | 64.6 | 64.6 | 63.2 | 62.9 |
 | bias current, IBIAS excluded (uA) | 7.6 | 7.6 | 7.6 | 7.5 | 7.5 |
 
