@@ -45,8 +45,8 @@ mismatch.
        43 ms and from 200 mV below 68 ms, against 50 ms.
      - medium
      - The replica current I0 was raised from 60 to 98 pA, after three recorded attempts, so a start
-       100 mV below VCM at ss_cold is 7.7 mV from the operating point at 50 ms, and an enable toggle
-       2.5 mV. The supply ramp itself leaves 2.5 to 4.5 mV.
+       100 mV below VCM at ss_cold is 5.0 mV from the operating point at 50 ms, and an enable toggle
+       2.5 mV (extracted core). The supply ramp itself leaves 2.5 to 4.5 mV.
      - The start-up testbench at every corner (row ``startup_cm``), and ``make startup-cases``, which
        records the start below VCM and the enable toggle in ``doc/records/``.
    * - 5

@@ -56,8 +56,8 @@ their records are in `doc/records/`. Every row is met there. The narrowest margi
 margin of 62.8 degrees at ss with 1.62 V, 0 C and res and cap low. Over mismatch the gain at tt spans
 39.90 to 40.10 dB and the start-up error at ss_cold 2.39 to 2.48 mV.
 
-Started 100 mV below VCM at ss_cold, the input common mode is 7.7 mV from its operating point after 50 ms,
-and after an enable toggle 2.5 mV (`make startup-cases`, schematic, records in `doc/records/`).
+Started 100 mV below VCM at ss_cold, the input common mode is 5.0 mV from its operating point after 50 ms,
+and after an enable toggle 2.5 mV (`make startup-cases`, extracted core, records in `doc/records/`).
 
 ## Drawn core
 
