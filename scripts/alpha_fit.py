@@ -34,8 +34,8 @@ OVERLAP = 0.3
 JUNCTION_AREA = 1.0
 JUNCTION_PERIMETER = 0.1
 
-# Route estimates of the gate nets to both quads, as placed in pemca_channel (fF)
-ROUTE_FF = {"P1": 40, "P1B": 40, "P2": 40, "P2B": 40}
+# Cells whose capacitors load the generator's nets: its own and the routes placed in the channel
+LOADING_CELLS = ("pemca_clkgen", "pemca_channel")
 
 # Dead-time paths: output net, edge, pulling devices in series
 PATHS = {
@@ -149,6 +149,9 @@ def parse_netlist(paths):
                     cell = None
                 elif cell and word.startswith("x") and len(fields) >= 6:
                     params = dict(re.findall(r"(\w+)=([\d.eE+-]+)", line))
+                    # Skip block instances, which carry no device size
+                    if "W" not in params:
+                        continue
                     devices[f"{cell}.{fields[0].upper()}"] = {
                         "cell": cell, "d": fields[1], "g": fields[2], "s": fields[3],
                         "model": fields[5], "w": float(params["W"]), "l": float(params["L"]),
@@ -186,8 +189,7 @@ def net_load(net, devices, capacitors):
                 femto += JUNCTION_AREA * device["ad"] + JUNCTION_PERIMETER * device["pd"]
                 femto += OVERLAP * device["w"]
     femto += sum(value * 1e15 for cell, node, value in capacitors
-                 if cell == "pemca_clkgen" and node == net)
-    femto += ROUTE_FF.get(net, 0)
+                 if cell in LOADING_CELLS and node == net)
     return femto * 1e-15
 
 
@@ -287,7 +289,7 @@ def main(argv=None):
         run_sweeps(corners, folder)
 
     # Fit and predict
-    netlists = [os.path.join(ROOT, "blocks", f"{cell}.spice") for cell in ("pemca_clkgen", "pemca_chop")]
+    netlists = [os.path.join(ROOT, "blocks", f"{cell}.spice") for cell in ("pemca_clkgen", "pemca_chop", "pemca_channel")]
     devices, capacitors = parse_netlist(netlists)
     print("corner  device  alpha    Vt_V      K_A/V^a   Id0_uA")
     for name, (_, vdd, _) in corners.items():
