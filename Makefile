@@ -92,6 +92,85 @@ doc/records/mismatch/tone_mm_tt.txt doc/records/mismatch/startup_mm_ss_cold.txt:
 	signoff sim $(RECORDS) $${bench%%_mm_*}_mm --corner $${bench##*_mm_} --samples 10 --out build/mismatch/$$bench > $@ 2>&1; \
 	echo "exit status $$?" >> $@
 
+# datasheet runs: noise budget at every corner, input range and electrode offset at tt and ss_cold
+.PHONY: datasheet-records datasheet-plots
+DATASHEET := doc/records/datasheet
+DATASHEET_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+DATASHEET_RUNS := $(foreach corner,$(DATASHEET_CORNERS),$(DATASHEET)/noise_budget_$(corner).txt) \
+	$(DATASHEET)/noise_quiet_tt.txt \
+	$(foreach corner,tt ss_cold,$(foreach vpp,1 5 10,$(DATASHEET)/range_$(vpp)mvpp_$(corner).txt)) \
+	$(foreach corner,tt ss_cold,$(foreach offset,0.5 1 2 3 5 10,$(DATASHEET)/offset_$(offset)mv_$(corner).txt))
+
+# A record holds the command, what it printed and its exit status, so a failing run is recorded too.
+define datasheet_record
+	mkdir -p $(@D) build/datasheet
+	rm -rf build/datasheet/$(basename $(@F))
+	command="signoff sim $(RECORDS) $(1) --out build/datasheet/$(basename $(@F))"; \
+	{ echo "$$ $$command"; $$command 2>&1; echo "exit status $$?"; } > $@
+	cat $@
+endef
+
+datasheet-records: layout
+	$(MAKE) -j3 $(DATASHEET_RUNS)
+	for table in noise range offset; do \
+		record=$(DATASHEET)/summary_$$table.txt; \
+		command="$(PYTHON) scripts/datasheet_summary.py $$table --records $(DATASHEET)"; \
+		{ echo "$$ $$command"; $$command 2>&1; echo "exit status $$?"; } > $$record; \
+		cat $$record; \
+	done
+	! grep -l "^exit status [1-9]" $(DATASHEET)/*.txt
+
+$(DATASHEET)/noise_budget_%.txt: FORCE
+	$(call datasheet_record,noise_budget --corner $*)
+
+$(DATASHEET)/noise_quiet_%.txt: FORCE
+	$(call datasheet_record,noise_budget --corner $* --at quiet=1)
+
+$(DATASHEET)/range_%.txt: FORCE
+	$(call datasheet_record,tone_range --corner $(word 2,$(subst mvpp_, ,$*)) --at vpp_mv=$(word 1,$(subst mvpp_, ,$*)))
+
+$(DATASHEET)/offset_%.txt: FORCE
+	$(call datasheet_record,tone_range --corner $(word 2,$(subst mv_, ,$*)) --at offset_mv=$(word 1,$(subst mv_, ,$*)))
+
+# plotting environment, kept apart so that make test installs only pytest and NumPy
+$(VENV)/.plot: $(VENV)/bin/python
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check matplotlib
+	touch $@
+
+# runs behind the datasheet plots, then the plots
+PLOT_RUNS := build/datasheet/plot_tone_tt build/datasheet/plot_noise_tt build/datasheet/plot_noise_ff_hot \
+	$(foreach corner,$(DATASHEET_CORNERS),build/datasheet/plot_deadtime_$(corner))
+
+datasheet-plots: layout $(VENV)/.plot
+	$(MAKE) -j3 $(PLOT_RUNS)
+	$(VENV)/bin/python scripts/plot_datasheet.py build/datasheet
+
+build/datasheet/plot_%: FORCE
+	rm -rf $@
+	bench=$(firstword $(subst _, ,$*)); corner=$(patsubst $(firstword $(subst _, ,$*))_%,%,$*); \
+	signoff sim $(CONFIG) $$bench --corner $$corner --out $@
+
+
+# real-number model: both testbenches, the tone at the realistic corner and a record's spectrum
+MODEL_BUILD ?= build/model
+MODEL_CASE := tests/cases/model_realistic.txt
+MODEL_BIN := $(MODEL_BUILD)/pemca_channel_tb $(MODEL_BUILD)/pemca_step_tb
+
+.PHONY: model-bin model-tone model-spectrum
+
+model-bin: $(MODEL_BIN)
+
+$(MODEL_BIN): $(MODEL_BUILD)/%: model/pemca_channel.sv model/%.sv
+	mkdir -p $(MODEL_BUILD)
+	verilator --binary --timing -O2 --build-jobs 2 --top-module $* -o $(abspath $@) --Mdir $(MODEL_BUILD)/obj_$* $^
+
+model-tone: $(MODEL_BUILD)/pemca_channel_tb
+	$(MODEL_BUILD)/pemca_channel_tb $$(cat $(MODEL_CASE))
+
+# spectrum of a tone record, as in `make model-spectrum RECORD=build/model/tone.txt PNG=build/model/tone.png`
+model-spectrum: $(VENV)/.plot
+	$(VENV)/bin/python scripts/model_spectrum.py $(RECORD) $(PNG)
+
 # delay-chain fit and dead-time prediction
 alpha:
 	$(PYTHON) scripts/alpha_fit.py

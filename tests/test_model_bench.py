@@ -1,0 +1,199 @@
+"""Tests of the model bench's parameter measurements."""
+
+import cmath
+import math
+import os
+
+import pytest
+
+import model_bench
+from wrdata import MeasureError
+
+CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
+
+
+def ladder_admittances(r1, c1, r2, c2, frequency):
+    """Two-port admittances of the RC ladder that model_bench.ladder inverts."""
+    shunt = 1j * 2 * math.pi * frequency * c1
+    series = r1 + r2 + r1 * r2 * shunt
+    y11 = (1 + r2 * shunt) / series
+    y21 = -1 / series
+    y22 = (1 + r1 * shunt) / series + 1j * 2 * math.pi * frequency * c2
+    return y11, y21, y22
+
+
+def test_capacitance_known_answer():
+    print("capacitance of a 200 fF current at 5 kHz")
+    current = 1j * 2 * math.pi * 5e3 * 0.5 * 200e-15 + 3e-11
+    assert model_bench.capacitance(current, 5e3) == pytest.approx(200e-15, rel=1e-12)
+
+
+def test_chopped_capacitance_weights_harmonics():
+    print("flat and rising feedback capacitance over the odd harmonics")
+    harmonics = list(model_bench.HARMONICS)
+
+    def currents(values):
+        return [1j * 2 * math.pi * n * 5e3 * 0.5 * value for n, value in zip(harmonics, values)]
+
+    assert model_bench.chopped_capacitance(currents([200e-15] * 8)) == pytest.approx(200e-15, rel=1e-12)
+
+    # fundamental low, harmonics high, and the other way round
+    weights = [1 / n ** 2 for n in harmonics]
+    low_first = model_bench.chopped_capacitance(currents([190e-15] + [210e-15] * 7))
+    high_first = model_bench.chopped_capacitance(currents([210e-15] + [190e-15] * 7))
+    expected = sum(weights) / (weights[0] / 190e-15 + sum(weights[1:]) / 210e-15)
+    assert low_first == pytest.approx(expected, rel=1e-12)
+    assert low_first < 200e-15 < high_first
+
+
+def test_chopped_capacitance_rejects_bad_input():
+    print("a missing harmonic and a negative capacitance")
+    good = [1j * 2 * math.pi * n * 5e3 * 0.5 * 200e-15 for n in model_bench.HARMONICS]
+    with pytest.raises(MeasureError):
+        model_bench.chopped_capacitance(good[:-1])
+    with pytest.raises(MeasureError):
+        model_bench.chopped_capacitance([-good[0]] + good[1:])
+
+
+def test_single_pole_known_answer():
+    print("single-pole fit of 80 dB and a 5 kHz pole")
+    a0, pole = 1e4, 5e3
+
+    def gain(frequency):
+        return a0 / (1 + 1j * frequency / pole)
+
+    fitted_a0, fu = model_bench.single_pole(gain(1.0), gain(1e5), 1e5)
+    assert fitted_a0 == pytest.approx(a0, rel=1e-6)
+    assert fu == pytest.approx(a0 * pole, rel=1e-6)
+
+
+def test_single_pole_rejects_inverted_and_rising_gain():
+    print("inverted and rising OTA gain")
+    with pytest.raises(MeasureError):
+        model_bench.single_pole(-1e4 + 0j, 100 + 0j, 1e5)
+    with pytest.raises(MeasureError):
+        model_bench.single_pole(100 + 0j, 1e4 + 0j, 1e5)
+
+
+@pytest.mark.parametrize("r1, r2", [(1.0e6, 0.8e6), (0.8e6, 1.0e6)])
+def test_ladder_known_answer_both_orders(r1, r2):
+    print(f"ladder with R1 {r1:g} and R2 {r2:g}")
+    c1, c2 = 41e-12, 43e-12
+    y11, y21, y22 = ladder_admittances(r1, c1, r2, c2, 100.0)
+    assert model_bench.ladder(y11, y21, y22, 100.0) == pytest.approx((r1, c1, r2, c2), rel=1e-9)
+
+
+def test_ladder_rejects_open_filter():
+    print("a filter that passes nothing")
+    with pytest.raises(MeasureError):
+        model_bench.ladder(1e-6 + 0j, 0j, 1e-6 + 0j, 100.0)
+    with pytest.raises(MeasureError):
+        model_bench.ladder(1e-6 + 0j, -1e-6 + 0j, 1e-6 + 0j, 100.0)
+
+
+def write_ac(folder, points):
+    """Write held-node result files in the form that the parameter deck's wrdata gives."""
+    for name, frequency in model_bench.FREQUENCIES.items():
+        header = ["frequency", "f_hz"]
+        row = [frequency, frequency]
+        for pair in model_bench.AC_PAIRS:
+            header += [f"{pair}_re", f"{pair}_im"]
+            row += [points[name][pair].real, points[name][pair].imag]
+        with open(os.path.join(folder, f"model_ac_{name}"), "w") as handle:
+            handle.write(" ".join(header) + "\n" + " ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+def synthetic_points(values):
+    """Currents and gains of the held-node circuits for a known set of parameters."""
+    points = {}
+    for name, frequency in model_bench.FREQUENCIES.items():
+        omega = 2 * math.pi * frequency
+        drive = model_bench.DRIVE_V
+        y11, y21, y22 = ladder_admittances(values["r1"], values["c1"], values["r2"], values["c2"], frequency)
+        points[name] = {
+            "cpa": -drive * (1 / values["ron"] + 1j * omega * (values["cin"] + values["cc"])),
+            "gpa": drive * 1j * omega * values["cin"],
+            "gpb": drive * (1j * omega * values["cfb"] + 1 / values["rf"]),
+            "gpc": -drive * (1j * omega * (values["cin"] + values["cfb"] + values["cg"])
+                             + 1 / values["rb"] + 1 / values["rf"]),
+            "dcp": drive / values["ron"],
+            "ote": values["a0"] / (1 + 1j * frequency * values["a0"] / values["fu"]),
+            "fip": -drive * y11,
+            "fop": -drive * y21,
+            "gop": -drive * y22,
+        }
+    return points
+
+
+KNOWN = {"cin": 20.8e-12, "cfb": 0.202e-12, "cc": 0.27e-12, "cg": 6.4e-12, "rb": 3.9e8, "rf": 4.6e9,
+         "ron": 250.0, "a0": 1.06e4, "fu": 5.3e7, "r1": 1.0e6, "c1": 41e-12, "r2": 1.0e6, "c2": 41e-12}
+
+
+def test_network_parameters_known_answer(tmp_path):
+    print("parameters of synthetic held-node runs")
+    write_ac(tmp_path, synthetic_points(KNOWN))
+    found = model_bench.network_parameters(model_bench.read_ac(str(tmp_path)))
+    names = {"cin": "cin_f", "cfb": "cfb_f", "cc": "cc_f", "cg": "cg_f", "rb": "rb_ohm", "rf": "rf_ohm",
+             "ron": "ron_ohm", "a0": "a0", "fu": "fu_hz", "r1": "r1_ohm", "c1": "c1_f", "r2": "r2_ohm", "c2": "c2_f"}
+    for short, name in names.items():
+        assert found[name] == pytest.approx(KNOWN[short], rel=1e-6), name
+
+
+def test_network_parameters_sees_a_doubled_feedback_capacitor(tmp_path):
+    print("feedback capacitor of two units")
+    doubled = dict(KNOWN, cfb=2 * KNOWN["cfb"])
+    write_ac(tmp_path, synthetic_points(doubled))
+    found = model_bench.network_parameters(model_bench.read_ac(str(tmp_path)))
+    assert found["cin_f"] / found["cfb_f"] == pytest.approx(KNOWN["cin"] / (2 * KNOWN["cfb"]), rel=1e-6)
+
+
+def test_read_ac_rejects_missing_garbled_and_wrong_frequency(tmp_path):
+    print("missing, garbled and misplaced held-node results")
+    with pytest.raises(MeasureError):
+        model_bench.read_ac(str(tmp_path))
+
+    write_ac(tmp_path, synthetic_points(KNOWN))
+    path = os.path.join(tmp_path, "model_ac_5k")
+    text = open(path).read()
+    with open(path, "w") as handle:
+        handle.write(text.replace("e-", "x-", 1))
+    with pytest.raises(MeasureError):
+        model_bench.read_ac(str(tmp_path))
+
+    write_ac(tmp_path, synthetic_points(KNOWN))
+    os.replace(os.path.join(tmp_path, "model_ac_15k"), path)
+    with pytest.raises(MeasureError):
+        model_bench.read_ac(str(tmp_path))
+
+
+def test_model_gain_parsing():
+    print("the model testbench's printed gain")
+    assert model_bench.model_gain("building\ngain_db = 39.95\nvout_mean_uv = 1.2\n") == pytest.approx(39.95)
+    for text in ("", "gain_db = 39.9\ngain_db = 40.0\n", "gain_db = nan\n", "gain_db = 39,9\n"):
+        with pytest.raises(MeasureError):
+            model_bench.model_gain(text)
+
+
+def test_gain_error_both_orders():
+    print("gain error of 39.8 against 40.1 and back")
+    assert model_bench.gain_error(39.8, 40.1) == pytest.approx(0.3)
+    assert model_bench.gain_error(40.1, 39.8) == pytest.approx(0.3)
+
+
+def test_deck_body_drops_title_includes_and_mismatch(tmp_path):
+    print("deck body of a bench deck")
+    deck = tmp_path / "deck.sp"
+    deck.write_text("TITLE\n.include ../blocks/x.spice\n.param mc_mm_switch=1\nV1 a 0 1\n.end\n")
+    assert model_bench.deck_body(str(deck)) == [".param mc_mm_switch=1", "V1 a 0 1", ".end"]
+    assert model_bench.deck_body(str(deck), nominal=True) == ["V1 a 0 1", ".end"]
+    with pytest.raises(MeasureError):
+        model_bench.deck_body(str(tmp_path / "none.sp"))
+
+
+def test_wire_loads_moves_and_misses(tmp_path):
+    print("wire loads of the channel on renamed nets")
+    channel = tmp_path / "channel.spice"
+    channel.write_text(".subckt top VSS CP ON\nCwcp CP VSS 45f\nCwon ON VSS 45f\nXa CP ON VSS b\n.ends top\n")
+    assert model_bench.wire_loads(str(channel), {"CP": "cpa"}) == ["Cwcp_cpa cpa 0 45f"]
+    with pytest.raises(MeasureError):
+        model_bench.wire_loads(str(channel), {"CP": "cpa", "DP": "dpe"})
