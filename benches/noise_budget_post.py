@@ -6,7 +6,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from noise_post import measure  # noqa: E402
-from wrdata import MeasureError, main_guard, report, run_dir  # noqa: E402
+from wrdata import MeasureError, main_guard, read_columns, report, run_dir  # noqa: E402
 
 # Instance paths of each group, the electrodes by their bench names
 GROUPS = {
@@ -22,40 +22,13 @@ SUM_TOLERANCE = 0.01
 
 
 def read_spectra(path):
-    """Read the wrdata table of the noise plot into a dict of float lists by vector name.
-
-    ngspice writes the frequency twice (as scale and as vector), so a repeated
-    name keeps its first column.
-    """
-    if not os.path.isfile(path):
-        raise MeasureError(f"{path}: no such file")
-    with open(path) as handle:
-        names = handle.readline().split()
-        columns = {}
-        for index, name in enumerate(names):
-            columns.setdefault(name.lower(), index)
-        table = {name: [] for name in columns}
-        for number, line in enumerate(handle, start=2):
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != len(names):
-                raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {len(names)}")
-            try:
-                values = [float(field) for field in fields]
-            except ValueError:
-                raise MeasureError(f"{path}:{number}: unparsed line") from None
-            if not all(math.isfinite(value) for value in values):
-                raise MeasureError(f"{path}:{number}: value is not finite")
-            for name, index in columns.items():
-                table[name].append(values[index])
+    """Read the wrdata table of the noise plot into a dict of float lists by vector name."""
+    table = read_columns(path)
 
     # check the vectors that the budget needs
     for name in ("frequency", "inoise_spectrum", "onoise_spectrum"):
         if name not in table:
             raise MeasureError(f"{path}: missing column {name}")
-    if len(table["frequency"]) < 2:
-        raise MeasureError(f"{path}: fewer than 2 data rows")
     return table
 
 

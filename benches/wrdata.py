@@ -17,12 +17,13 @@ def run_dir():
     return folder
 
 
-def read_table(path, columns, min_rows=2):
-    """Read a wrdata file written with wr_singlescale and wr_vecnames.
+def read_columns(path, min_rows=2):
+    """Read every column of a wrdata file written with wr_singlescale and wr_vecnames.
 
-    Returns a dict of float lists keyed by column name. Every name in
-    columns must be present, every row must parse as finite floats, and
-    there must be at least min_rows rows (an operating point has one).
+    Returns a dict of float lists keyed by lower-case column name; a name
+    that repeats (wrdata writes the scale again as a vector) keeps its first
+    column. Every row must parse as finite floats, and there must be at
+    least min_rows rows (an operating point has one).
     """
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: no such file")
@@ -31,14 +32,14 @@ def read_table(path, columns, min_rows=2):
     if len(lines) < 1 + min_rows:
         raise MeasureError(f"{path}: fewer than {min_rows} data rows")
 
-    # header names
+    # header names, first of each
     names = [name.lower() for name in lines[0]]
-    missing = [name for name in columns if name.lower() not in names]
-    if missing:
-        raise MeasureError(f"{path}: missing column(s) {', '.join(missing)}")
+    first = {}
+    for index, name in enumerate(names):
+        first.setdefault(name, index)
 
     # data rows
-    table = {name: [] for name in names}
+    table = {name: [] for name in first}
     for number, fields in enumerate(lines[1:], start=2):
         if len(fields) != len(names):
             raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {len(names)}")
@@ -48,9 +49,19 @@ def read_table(path, columns, min_rows=2):
             raise MeasureError(f"{path}:{number}: unparsed line") from None
         if not all(math.isfinite(value) for value in values):
             raise MeasureError(f"{path}:{number}: value is not finite")
-        for name, value in zip(names, values):
-            table[name].append(value)
+        for name, index in first.items():
+            table[name].append(values[index])
+    return table
+
+
+def read_table(path, columns, min_rows=2):
+    """Read the named columns of a wrdata file, each of which must be present."""
+    table = read_columns(path, min_rows)
+    missing = [name for name in columns if name.lower() not in table]
+    if missing:
+        raise MeasureError(f"{path}: missing column(s) {', '.join(missing)}")
     return {name: table[name.lower()] for name in columns}
+
 
 def integrate(time, values, start, stop):
     """Trapezoidal integral of values over [start, stop], cutting the ends."""
