@@ -5,7 +5,7 @@
 .subckt pemca_ota VDD VSS VCM VBP VBPC VBNC VBN INP INN OUTP OUTN SENP SENN
 
 * tail
-Xtail tail VBP VDD VDD sky130_fd_pr__pfet_01v8 W=640 L=4 nf=32 ad=92.8 as=98.6 pd=649.3 ps=689.9  ; 16 times the 2 uA bias diode gives 34 uA; L=4 for low flicker
+Xtail tail VBP VDD VDD sky130_fd_pr__pfet_01v8 W=980 L=4 nf=49 ad=142.1 as=145.0 pd=980.0 ps=1000.0  ; 49 fingers of the 1 uA VBP diode finger give 53 uA, raised from 34 uA for the thermal noise of the pair and the sinks; L=4 for low flicker
 
 * input pair
 Xinp0 foldn INP tail tail sky130_fd_pr__pfet_01v8 W=800 L=0.25 nf=80 ad=116 as=118.9 pd=823.2 ps=843.8  ; L at most 0.25 leaves the tail 0.25 V at ss_cold, and 8 x 800/0.25 gives 1600 um2 of gate against flicker; more adds input capacitance beyond 9 pF
@@ -26,7 +26,7 @@ Xinn6 foldp INN tail tail sky130_fd_pr__pfet_01v8 W=800 L=0.25 nf=80 ad=116 as=1
 Xinn7 foldp INN tail tail sky130_fd_pr__pfet_01v8 W=800 L=0.25 nf=80 ad=116 as=118.9 pd=823.2 ps=843.8
 
 * folding sinks
-XsinkP0 foldp VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; 24 uA as 24 fingers of the 2/20 bias diode, so that the kit's narrow-width shift cancels at every corner
+XsinkP0 foldp VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; 33 uA as 33 fingers of the 2/20 bias diode, so that the kit's narrow-width shift cancels at every corner
 XsinkP1 foldp VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XsinkP2 foldp VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XsinkP3 foldp VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -50,6 +50,15 @@ XsinkP20 foldp VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4
 XsinkP21 foldp VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XsinkP22 foldp VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XsinkP23 foldp VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XsinkP24 foldp VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XsinkP25 foldp VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XsinkP26 foldp VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XsinkP27 foldp VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XsinkP28 foldp VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XsinkP29 foldp VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XsinkP30 foldp VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XsinkP31 foldp VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XsinkP32 foldp VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XsinkN0 foldn VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XsinkN1 foldn VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XsinkN2 foldn VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -74,6 +83,15 @@ XsinkN20 foldn VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4
 XsinkN21 foldn VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XsinkN22 foldn VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XsinkN23 foldn VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XsinkN24 foldn VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XsinkN25 foldn VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XsinkN26 foldn VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XsinkN27 foldn VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XsinkN28 foldn VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XsinkN29 foldn VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XsinkN30 foldn VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XsinkN31 foldn VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XsinkN32 foldn VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XctlP foldp CMC VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; about 2 uA a side, 0 to 4 uA in range; a larger share speeds up the CMFB loop
 XctlN foldn CMC VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -90,7 +108,7 @@ XcascPN OUTN VBPC midn VDD sky130_fd_pr__pfet_01v8 W=40 L=0.5 nf=4 ad=5.8 as=8.7
 * CMFB tails
 * Two PMOS pairs compare each output with VCM. CMC rises with the output common mode and
 * pulls it back down through the control sinks.
-XtailA tailA VBP VDD VDD sky130_fd_pr__pfet_01v8 W=120 L=4 nf=4 ad=17.4 as=26.1 pd=121.2 ps=181.7  ; 6 uA each keeps the OTA within 65 uA
+XtailA tailA VBP VDD VDD sky130_fd_pr__pfet_01v8 W=120 L=4 nf=4 ad=17.4 as=26.1 pd=121.2 ps=181.7  ; 6 uA each
 XtailB tailB VBP VDD VDD sky130_fd_pr__pfet_01v8 W=120 L=4 nf=4 ad=17.4 as=26.1 pd=121.2 ps=181.7
 
 * CMFB sense pairs
@@ -100,8 +118,8 @@ XsenseBN cmx SENN tailB tailB sky130_fd_pr__pfet_01v8 W=100 L=0.18 nf=10 ad=14.5
 XsenseBR CMC VCM tailB tailB sky130_fd_pr__pfet_01v8 W=100 L=0.18 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
 
 * CMFB compensation on the outputs
-XcompP OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16  ; 0.5 pF puts the CMFB crossover below the folding-node pole
-XcompN OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XcompP OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=23 l=23  ; 1.06 pF keeps 60 degrees of differential margin with the leads off and the CMFB crossover below the folding-node pole
+XcompN OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=23 l=23
 
 * CMFB diode loads
 Xdiodex cmx cmx VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=8 ad=3.48 as=3.48 pd=24.58 ps=24.58  ; balances the other diode

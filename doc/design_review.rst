@@ -5,8 +5,9 @@ The plan of the channel was reviewed before any design work, and the cases below
 concrete examples through it. Each row gives the failing case, its severity, the fix (or the reason for
 none) and the testbench run that covers it. Rows 1 to 8 come from the first review of the plan, rows 9
 to 11 from a second reading of the plan and the specification, rows 12 to 14 from a review of the built
-channel, row 15 from the review of the plan's drawn core, and row 16 from the channel's start-up over
-mismatch.
+channel, row 15 from the review of the plan's drawn core, row 16 from the channel's start-up over
+mismatch, rows 17 to 19 from the second review round of the plan's model, and rows 20 to 22 from the
+datasheet's runs and the noise stretch attempts.
 
 .. list-table::
    :header-rows: 1
@@ -45,8 +46,11 @@ mismatch.
        43 ms and from 200 mV below 68 ms, against 50 ms.
      - medium
      - The replica current I0 was raised from 60 to 98 pA, after three recorded attempts, so a start
-       100 mV below VCM at ss_cold is 5.0 mV from the operating point at 50 ms, and an enable toggle
-       2.5 mV (extracted core). The supply ramp itself leaves 2.5 to 4.5 mV.
+       100 mV below VCM at ss_cold was 5.0 mV from the operating point at 50 ms. Since Cin was doubled
+       for the noise stretch goal, the same start is about 21 mV from it at 50 ms and about 3.6 mV at
+       80 ms, and the testbench gives no value because it is still moving. A larger I0 was tried and
+       not kept, because it costs gain at large inputs (``doc/design_notes.md``). The supply ramp, which
+       the specification's row judges, leaves 1.9 to 3.7 mV, and an enable toggle 2.0 mV.
      - The start-up testbench at every corner (row ``startup_cm``), and ``make startup-cases``, which
        records the start below VCM and the enable toggle in ``doc/records/``.
    * - 5
@@ -123,8 +127,10 @@ mismatch.
        Cin add phase lead, so a margin of 126 degrees may hide a low one with shorted electrodes or the
        leads off.
      - medium
-     - None needed. With 1 mohm electrodes the differential margin is 107.5 degrees at ss_hot and 114.1 at
-       ff_cold, and with 1 Gohm (leads off) 76.4 and 81.2 degrees (extracted core).
+     - None needed with one unit of Cfb: with 1 mohm electrodes the differential margin was 107.5 degrees
+       at ss_hot and 114.1 at ff_cold, and with 1 Gohm (leads off) 76.4 and 81.2 degrees (extracted
+       core). After Cin and Cfb were doubled (row 22) it is 101.0 to 103.8 degrees with 1 mohm and 65.0 to
+       69.1 with 1 Gohm over the five corners.
      - The loop testbench at every corner with both electrode values (row ``pm_diff_electrodes``), and
        ``make loop-cases``, which records ss_hot and ff_cold in ``doc/records/``.
    * - 15
@@ -147,6 +153,62 @@ mismatch.
      - medium
      - None yet. A power-on preset that pulls VPR low for the first milliseconds would reset the
        strings, but it is a new block. With the OTA output common mode centred (folding sinks made of
-       the IBIAS diode's fingers), the ten samples end 2.39 to 2.48 mV from their operating points.
+       the IBIAS diode's fingers), the ten samples ended 2.39 to 2.48 mV from their operating points, and
+       with the design of the noise stretch goal 1.83 to 3.39 mV.
      - ``make mismatch-records`` (``doc/records/mismatch/startup_mm_ss_cold.txt``), and the start-up
        testbench at every corner in CI (row ``startup_cm``).
+   * - 17
+     - A command testbench gets in ``$SIGNOFF_NETLIST`` only the cells that its ``cell`` key names. With
+       only the OTA named, the transistor tone of the model testbench stops on the missing blocks, Cin and
+       Cfb cannot be read, and ``model_gain`` has no figure at any corner. Including the leaf files by hand
+       would compare the model with the schematic core instead of the extracted one.
+     - high
+     - The model testbench lists all six leaf cells in ``cell`` and includes only the header, the netlist
+       and the top ``pemca_channel.spice``. It reads Cin, Cfb, Rb, Rf, the input switch and the low-pass
+       sections from held-node AC runs of the netlist's own blocks.
+     - The model testbench at every corner (rows ``model_gain`` and ``model_gain_own``), and the
+       ``feedback_cap`` fault of CI, whose doubled Cfb the model must follow until the row on its own gain
+       fails.
+   * - 18
+     - The closed loop settles with 0.2 to 0.4 us after each chopper edge and the electrodes into Cin
+       with about 0.4 us. An explicit model update at 1 us diverges within half a period, and an exact
+       update at 1 us settles in one step and loses the settling that costs the channel part of its gain.
+     - medium
+     - Every pole of the model is advanced by the exact zero-order-hold solution, with a step of at most
+       40 ns (20 ns by default), and a larger step is a fatal error.
+     - ``tests/test_model.py``: step responses against their analytic answers, the gain at 10 and 40 ns
+       steps, and the refusal of an 80 ns step.
+   * - 19
+     - A model that only subtracts losses from the ideal ratio cannot reach the transistor gain, which
+       stood 0.08 dB above the ideal ratio at ff_cold, because the Rf string's distributed gate capacitance
+       lowers the feedback transcapacitance at 5 kHz.
+     - medium
+     - The model testbench reads the real ratio from held-node runs: Cfb at 5 kHz and its odd harmonics,
+       weighted by 1/n\ :sup:`2` as the output chopper weights them, and the OTA input capacitance with the OTA
+       biased. The ratio reads 102.1 to 102.7 for 202/2 units.
+     - The model testbench at every corner (row ``model_gain``: 0.019 to 0.078 dB).
+   * - 20
+     - The channel passes DC. An electrode offset of 2 mV at tt or 1 mV at ss_cold already swings each OTA
+       output by about 100 mV at the chopper frequency, the Rf strings rectify, and the gain falls out of
+       39.5 to 40.5 dB. Electrodes on skin can differ by hundreds of millivolts.
+     - high
+     - None in this channel. The specification leaves a DC servo loop for the electrode offset to later
+       work, and the datasheet states the largest offset that keeps the gain.
+     - ``make datasheet-records`` (tone with a DC electrode offset at tt and ss_cold, records in
+       ``doc/records/datasheet/``).
+   * - 21
+     - A 5 mVpp tone at ss_cold swings each OTA output by about 125 mV at the chopper frequency and
+       loses 0.5 dB of gain (39.44 dB).
+     - low
+     - None. The input range is stated in the datasheet at 5 and 10 mVpp at tt and ss_cold. ECG signals at
+       the electrodes stay near 1 mVpp.
+     - ``make datasheet-records`` (tone at 1, 5 and 10 mVpp at tt and ss_cold).
+   * - 22
+     - Doubling Cin and Cfb for the noise stretch goal moves the electrodes' pole into Cin to 380 kHz, below
+       the differential crossover. With the leads off (1 Gohm) the feedback factor rises to about 1/18 and
+       the differential margin fell to 56.9 degrees at ss_cold.
+     - high
+     - 1.06 pF instead of 0.5 pF on each OTA output. The leads-off margin is 65.0 to 69.1 degrees over the
+       corners.
+     - The loop testbench at every corner with electrodes of 1 mohm and 1 Gohm (row
+       ``pm_diff_electrodes``), and ``make loop-cases``.

@@ -180,3 +180,56 @@ longer spreads with the corner, and the narrower CMFB diodes (4/12) centre the o
 the 0.5 pF on each output and the common-mode crossover near 1.4 to 1.8 MHz. The gain now spans 39.86 to
 40.04 dB over the corners instead of 39.78 to 40.17 dB, the ripple at ff_hot fell from 2.8 to 0.34 mV,
 and the noise at ff_hot from 36.9 to 35.0 nV/rtHz (`signoff run signoff/pemca.toml`, extracted core).
+
+## Noise stretch goal
+
+The noise budget of the channel as it stood (`make datasheet-records` before the change, extracted core)
+put 35.0 nV/rtHz at ff_hot, against the stretch goal of 30. The OTA and its bias gave 24.1 of it, the
+pseudo-resistors 16.4, the electrodes 19.2 and the switches 2.3. Within the OTA, the folding sinks gave as
+much as the input pair: 8.5 nV/rtHz of thermal and 8.0 of flicker noise each, against 8.1 of thermal noise
+for each half of the pair. Each Rb gave 10.9. The electrodes are the bench's, so the cut had to come from
+the OTA and Rb, about 325 (nV/rtHz)^2 of the 845 that the channel adds at ff_hot. Three attempts were run
+with `signoff sim signoff/pemca.toml noise --corner CORNER` at every corner (extracted core), and the loop,
+tone and start-up testbenches at the corners named below.
+
+| Attempt | Change | Noise, tt / ss_cold / ss_hot / ff_cold / ff_hot (nV/rtHz) | Other rows |
+|---|---|---|---|
+| 1 | tail 34 to 51 uA (48 fingers), folding sinks 24 to 32 fingers | 29.3 / 28.4 / 31.1 / 28.5 / 32.1 | output common mode 782 mV at ss_cold |
+| 2 | as 1, with Cin of 202 units and Cfb of 2 | 25.3 / 24.9 / 27.0 / 24.5 / 27.1 | margin with the leads off 56.9 deg at ss_cold, 60.5 at ff_hot |
+| 3 | as 2, tail of 49 fingers (53 uA), sinks of 33 fingers, 1.06 pF on each output | 24.9 / 24.4 / 26.5 / 24.1 / 26.8 | all run rows met |
+
+A larger tail lowers the thermal noise of the pair and, referred to the input, that of the sinks, because
+the sinks' current grows more slowly than the pair's transconductance. The first attempt therefore cut the
+OTA's share by a third but left ss_hot and ff_hot above 30. Doubling Cin and Cfb halves the input-referred
+noise of Rb and Rf, whose currents are referred through Cin, and lowers the OTA's factor (Cin + Cfb +
+Cp)/Cin from 1.32 to 1.16. It also moves the electrodes' pole into Cin down to 380 kHz, below the new
+differential crossover, so with the leads off (1 Gohm) the feedback factor rises to about 1/18 and the
+crossover reached 3.3 MHz with 57 degrees of margin at ss_cold. The third attempt puts 1.06 pF instead of
+0.5 pF on each output, which brings the leads-off margin to 65.9 degrees at ss_cold and 69.1 at ff_hot, and
+trims the tail to 49 fingers and the sinks to 33, which centres the output common mode between 676 and 746 mV
+over the corners with 1.7 to 2.6 uA of control current. The start-up error is 3.7 mV at ff_cold and 1.9 mV at
+ss_hot, the gain 39.95 dB at ss_cold and 39.84 dB at ff_hot, and the supply current 89.5 to 91.4 uA. The
+third attempt was kept, and the whole sign-off judges it.
+
+A try at folding sinks of 4/40 um fingers, for a quarter of their flicker noise at the same current, stopped
+in ngspice before it gave a figure: nfet_01v8 has no model bin above L = 20 um. The sinks stay 2/20 fingers.
+
+**Start from 100 mV below VCM slow again after Cin was doubled.** With 202 units of Cin the OTA inputs
+carry about 1.8 times the capacitance, and the pseudo-resistors still pass at most I0 towards a node below
+VCM. Started 100 mV below VCM at ss_cold, the input common mode was 21.1 mV from its operating point at
+50 ms and 3.6 mV at 80 ms, read from the run's record, and the testbench gave no value because it was still
+moving 3.3 mV in its last 10 ms. Two larger replica currents were tried, by the division in the last mirror
+of `pemca_bias` (`signoff sim signoff/pemca.toml startup --corner ss_cold --at start_mv=-100`, and
+`signoff sim benches/records.toml tone --corner ss_cold_hv` and `tone_range`, extracted core):
+
+| Division | I0 at tt | Start 100 mV below VCM, at 50 ms | Gain at ss, 1.98 V, 0 C | Gain with 5 mVpp at ss_cold | Largest electrode offset at tt |
+|---|---|---|---|---|---|
+| 14 | 98 pA | no value (21.1 mV, still moving) | 39.92 dB | 39.44 dB | 2 mV |
+| 7 | 196 pA | 3.07 mV | 39.65 dB | | |
+| 9 | 152 pA | 6.57 mV | 39.79 dB | 39.07 dB | 1 mV |
+
+A larger I0 speeds up the recovery but costs gain wherever the outputs swing far from VCM: at ss with 1.98 V
+and 0 C, where the OTA output common mode sits near 780 mV, and with large or offset inputs, where the Rf
+strings conduct further into their exponential region. The start from below VCM is a recovery from a
+disturbance that the specification does not judge, while the input range is that of normal use, so the
+division by 14 (98 pA) was kept, and the slower recovery stays open in the design review.

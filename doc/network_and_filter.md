@@ -7,7 +7,7 @@ closed-loop gain is the ratio of Cin to Cfb, both built from one 10 x 10 um MIM 
 ratio is an exact count of units. You set the count with the generator and commit its output beside it:
 
 ```
-python3 scripts/gen_cnet.py --units 101 > blocks/pemca_cnet.spice
+python3 scripts/gen_cnet.py --units 202 --feedback-units 2 > blocks/pemca_cnet.spice
 ```
 
 The top plate (c0) of every unit faces GP or GN, and the bottom plate (c1) faces the driven node (CP, CN,
@@ -17,11 +17,11 @@ noise.
 
 | Device | Instances a side | Size | Terminals | Reason |
 |---|---|---|---|---|
-| Cin | 101 (a parameter) | cap_mim_m3_1, 10 x 10 um | c0 GP, c1 CP | unit count sets the gain and centres it over the systematic losses |
-| Cfb | 1 | cap_mim_m3_1, 10 x 10 um | c0 GP, c1 ON | one unit, so the ratio is a plain count |
+| Cin | 202 (a parameter) | cap_mim_m3_1, 10 x 10 um | c0 GP, c1 CP | unit count sets the gain and centres it over the systematic losses; twice the first cut's 101 units halves the noise of Rb and Rf referred to the input |
+| Cfb | 2 (a parameter) | cap_mim_m3_1, 10 x 10 um | c0 GP, c1 ON | whole units, so the ratio is a plain count |
 | Rb | 1 | pfet_01v8, W 6 um, L 0.18 um | d GP, g VPR, s and well VCM | same device and bias as the replica in `pemca_bias`, so Rb is Ut/I0 of the replica |
-| Rf | 12 in series | pfet_01v8, W 6 um, L 0.18 um | ON to GP, gates VPR, pairs sharing one well | 12 Rb keeps the DC gain at 13 and the Rf corner near 100 Hz, and spreads the output swing over twelve units |
-| wiring | 1 | 100 fF on GP, 198 fF on CP | to VSS | top-plate straps and the run to the OTA, and the input array's bottom plates |
+| Rf | 12 in series | pfet_01v8, W 6 um, L 0.18 um | ON to GP, gates VPR, pairs sharing one well | 12 Rb keeps the DC gain at 13 and the Rf corner at 65 to 125 Hz, far below 5 kHz, and spreads the output swing over twelve units |
+| wiring | 1 | 120 fF on GP, 384 fF on CP | to VSS | top-plate straps and the run to the OTA, and the input array's bottom plates |
 
 Rf is a string of twelve unit devices rather than one long device because the unit tracks the replica over
 every corner, and each unit then sees a twelfth of the output swing. The units face outward in pairs from a
@@ -33,27 +33,24 @@ GP, which moves it by a few millivolts. Keep each output under about 100 mV of c
 
 ### Block figures
 
-The figures below are from the schematic, with 104 units of Cin and a 60 pA replica. They come from a
-design-time block deck, not kept in the project, which fed VPR from a bench replica (the pseudo-resistor
-unit diode-connected at VCM = 0.7 V and fed by 60 pA), held every port at 0.7 V and drove one port with an
-AC source. Rb and Rf are taken at 1 mHz, Cin and the feedback transcapacitance at 5 kHz, and the gain is
-|Y(CP to GP)| / |Y(ON to GP)|. The channel now uses 101 units and a 98 pA replica, and its testbenches are
-the reference for every figure that the specification judges.
+The figures below come from the held-node AC runs of `signoff sim signoff/pemca.toml model --corner
+CORNER` (schematic of the network, VPR from `pemca_bias`, every port held at 0.7 V and one pair driven
+differentially). Rb and Rf are taken at 1 mHz, Cin at 5 kHz, and the chopped Cfb from the feedback
+transcapacitance at 5 kHz and its odd harmonics up to the 15th, weighted by 1/n^2 as the output chopper
+weights them.
 
-| Corner | VPR (V) | Rb (Mohm) | Rf (Gohm) | Rf / Rb | Cin (pF) | Cfb at 5 kHz (fF) | Ratio at 5 kHz | Rf corner (Hz) |
-|---|---|---|---|---|---|---|---|---|
-| tt | 0.469 | 652 | 7.82 | 12.0 | 21.43 | 205.7 | 104.2 | 99 |
-| ss_cold | 0.341 | 673 | 8.07 | 12.0 | 24.34 | 233.7 | 104.2 | 84 |
-| ff_hot | 0.647 | 492 | 5.91 | 12.0 | 18.72 | 178.9 | 104.6 | 151 |
+| Corner | Rb (Mohm) | Rf (Gohm) | Rf / Rb | Cin (pF) | Cfb, chopped (fF) | Cin / Cfb |
+|---|---|---|---|---|---|---|
+| tt | 385 | 4.62 | 12.0 | 41.62 | 408.3 | 101.94 |
+| ss_cold | 433 | 5.19 | 12.0 | 47.28 | 464.8 | 101.72 |
+| ss_hot | 369 | 4.43 | 12.0 | 47.28 | 464.2 | 101.85 |
+| ff_cold | 406 | 4.87 | 12.0 | 36.35 | 356.3 | 102.02 |
+| ff_hot | 305 | 3.66 | 12.0 | 36.35 | 355.2 | 102.33 |
 
-Rb is about 1.5 times Ut/I0 at tt because the replica runs at 0.23 V of source-drain voltage, where drain-induced
-barrier lowering raises its current above that of a unit near zero bias. A replica current of 90 pA gave
-442 Mohm at tt in the same deck, and the channel runs its replica at 98 pA. At ff_hot the replica needs only 53 mV of source-gate voltage and leaves saturation, which
-keeps Rb near Ut/I0 there.
-
-At 1 kHz the distributed gate capacitance of the Rf string lowers the feedback transcapacitance to 201 fF,
-and at 5 kHz and above it returns to within 0.3 % of one unit. The gain must therefore be judged at the
-chopper frequency, as the tone bench does.
+Rb is near Ut/I0 of the 98 pA replica at tt. The distributed gate capacitance of the Rf string, whose gates
+sit at VPR, lowers the feedback transcapacitance at 5 kHz by about 2 % below two units, and by less at
+the harmonics, so the chopped ratio reads 0.7 to 1.3 % above 101. The gain must therefore be judged at the
+chopper frequency, as the tone testbench does, and the real-number model takes this chopped Cfb.
 
 ## Output low-pass filter
 

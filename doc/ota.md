@@ -3,7 +3,7 @@
 `pemca_ota` is a fully differential folded-cascode OTA. A PMOS input pair with a PMOS tail from VDD
 folds into NMOS sinks, long NMOS cascodes lift the signal to the outputs, and cascoded PMOS loads
 close the output branches. Two PMOS sense pairs compare each output with VCM and steer a small
-share of the sink current, which holds the output common mode near VCM. A 0.5 pF MIM capacitor
+share of the sink current, which holds the output common mode near VCM. A 1.06 pF MIM capacitor
 on each output (the sense node of the CMFB) sets the common-mode loop below the folding-node pole.
 
 `pemca_bias` makes every bias voltage of the OTA from the 1.0 uA that the channel sinks at IBIAS,
@@ -37,17 +37,17 @@ open the common-mode loop between the outputs and the sense pairs, where the who
 
 | Device | Size (um) | Current | Reason |
 |---|---|---|---|
-| tail | 640/4, nf 32 | 34 uA | 16 bias units, low VSD saturation, long L against flicker |
-| input pair | 8 x 800/0.25, nf 80, each side | 17 uA | short L for headroom at VCM, 1600 um2 of gate for flicker, 9 pF of input capacitance |
-| folding sinks | 24 fingers of 2/20 | 24 uA | 0.3 V overdrive keeps their gm and noise low; fingers equal to the IBIAS diode track it over the corners |
+| tail | 980/4, nf 49 | 53 uA | 49 fingers of the VBP diode's finger, low VSD saturation, long L against flicker; the current sets the thermal noise of the pair and of the sinks |
+| input pair | 8 x 800/0.25, nf 80, each side | 26.5 uA | short L for headroom at VCM, 1600 um2 of gate for flicker, 9 pF of input capacitance |
+| folding sinks | 33 fingers of 2/20 | 33 uA | 0.3 V overdrive keeps their gm and noise low; fingers equal to the IBIAS diode track it over the corners |
 | control sinks | 4/8 | 0 to 4 uA, about 2 uA | a small share keeps the CMFB loop slow enough |
 | NMOS cascodes | 128/8, nf 16 | 8 uA | long L for 80 dB of gain |
 | PMOS loads | 160/4, nf 8 | 8 uA | same density as the tail, large area for flicker |
 | PMOS cascodes | 40/0.5, nf 4 | 8 uA | weak inversion, little headroom needed |
-| CMFB tails | 120/4, nf 4 | 6 uA each | OTA total within 65 uA |
+| CMFB tails | 120/4, nf 4 | 6 uA each | |
 | CMFB sense pairs | 100/0.18, nf 10 | 3 uA | gates at VCM, so short |
 | CMFB diodes | 12/8 | 6 uA | mirror a third of the sense current into the control sinks |
-| compensation | 16 x 16 MIM, each output | | 0.5 pF for 60 degrees of common-mode margin |
+| compensation | 23 x 23 MIM, each output | | 1.06 pF for 60 degrees of differential margin with the leads off, and of common-mode margin |
 | IBIAS diode | 2/20 | 1 uA | the unit finger of the folding sinks |
 | VBP diode | 40/4, nf 2 | 2 uA | unit of every PMOS current source |
 | VBNC, VBPC | self-cascode diodes | 2 uA each | folding node near 0.35 V, load VSD near 0.25 V |
@@ -64,37 +64,30 @@ times over the corners.
 
 ## Measured figures
 
-The loop figures (phase margins, crossovers, tail and output common mode) come from the loop testbench
-of `signoff run signoff/pemca.toml`, with the real feedback network, the extracted chopper quads held in
-phase 1, the low-pass filter and 2 pF at each output. The other rows come from design-time ngspice decks
-of the OTA and bias alone, on the schematic, with inputs at VCM, a 0.3 pF load on each output and the
-corner's supply and temperature. Those decks ran before the folding sinks were split into fingers and
-the CMFB diodes narrowed to 12/8, and they are not kept in the project, so the channel's testbenches
-are the reference for every figure that the specification judges.
+The loop figures (phase margins, crossovers, tail and output common mode) come from
+`signoff sim signoff/pemca.toml loop --corner CORNER`, with the real feedback network, the extracted
+chopper quads held in phase 1, the low-pass filter and 2 pF at each output. The open-loop gain, the
+unity-gain frequency of the single-pole fit and the input capacitance come from the held-node runs of
+`signoff sim signoff/pemca.toml model --corner CORNER`, with the OTA loaded by its feedback network and
+output quad and its inputs at VCM. The input capacitance there includes the wiring and pseudo-resistors on
+the OTA inputs. All are schematic figures of the OTA and bias.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| differential phase margin (deg) | 126.2 | 127.4 | 125.5 | 128.8 | 128.5 |
-| differential crossover (MHz) | 0.40 | 0.42 | 0.37 | 0.41 | 0.34 |
-| common-mode phase margin (deg) | 66.6 | 67.0 | 68.7 | 65.0 | 69.4 |
-| common-mode crossover (MHz) | 1.62 | 1.71 | 1.42 | 1.79 | 1.39 |
-| tail source-drain voltage (mV) | 519 | 238 | 406 | 670 | 838 |
-| tail current (uA) | 34.2 | 34.6 | 34.6 | 33.9 | 33.7 |
-| open-loop gain A0 (dB) | 80.2 | 79.5 | 78.1 | 80.0 | 80.1 |
-| gain-bandwidth, at 1 MHz (MHz) | 55.6 | 57.6 | 50.1 | 54.4 | 51.6 |
-| input capacitance a side (pF) | 9.1 | 8.9 | 8.8 | 8.9 | 9.0 |
-| input noise at 5 kHz (nV/rtHz) | 18.0 | 16.9 | 18.3 | 18.8 | 19.6 |
-| input noise at 100 kHz (nV/rtHz) | 13.1 | 12.1 | 14.1 | 13.1 | 14.7 |
-| output common mode (mV) | 705 | 726 | 719 | 689 | 669 |
-| OTA current (uA) | 63.9 | 64.6 | 64.6 | 63.2 | 62.9 |
-| bias current, IBIAS excluded (uA) | 7.6 | 7.6 | 7.6 | 7.5 | 7.5 |
+| differential phase margin (deg) | 132.2 | 127.0 | 130.3 | 133.2 | 133.0 |
+| differential crossover (MHz) | 0.84 | 1.18 | 0.93 | 0.77 | 0.59 |
+| common-mode phase margin (deg) | 75.8 | 77.9 | 77.7 | 74.2 | 77.1 |
+| common-mode crossover (MHz) | 0.92 | 0.90 | 0.79 | 1.03 | 0.83 |
+| tail source-drain voltage (mV) | 498 | 215 | 383 | 650 | 818 |
+| tail current (uA) | 52.4 | 52.8 | 52.9 | 51.9 | 51.6 |
+| output common mode (mV) | 721 | 746 | 741 | 700 | 676 |
+| CMFB control current, each side (uA) | 2.22 | 2.56 | 2.48 | 1.92 | 1.67 |
+| open-loop gain A0 (dB) | 80.7 | 81.5 | 81.3 | 79.2 | 78.1 |
+| unity-gain frequency, single-pole fit at 100 kHz (MHz) | 44.6 | 40.8 | 39.0 | 49.6 | 45.6 |
+| OTA input node capacitance beside Cin and Cfb, a side (pF) | 6.88 | 6.72 | 6.98 | 6.83 | 7.07 |
 
-The noise rows are .noise estimates of the OTA alone, referred to the differential input. They
-miss the 10 nV/rtHz that the noise budget gives the OTA at 5 kHz. The input pair runs at a gm/Id
-near 21 per volt, so its thermal noise alone is near 8 nV/rtHz, and the folding sinks and PMOS
-loads add to it. A larger input pair would raise the input capacitance above 9 pF.
-A0 at ss_hot is 1.9 dB short of 80 dB, where the drain conductance of the 0.25 um input pair
-loads the folding node.
+A0 falls to 78.1 dB at ff_hot, where the drain conductance of the 0.25 um input pair loads the folding
+node. The tail's source-drain voltage of 215 mV at ss_cold is the narrowest headroom of the OTA.
 
 With the switches held in phase 1, the first 1 Mohm resistor of the low-pass filter loads the
 OTA output. The differential loop gain then falls to about 8 dB between 3 kHz and 300 kHz, so
