@@ -156,7 +156,7 @@ MODEL_BUILD ?= build/model
 MODEL_CASE := tests/cases/model_realistic.txt
 MODEL_BIN := $(MODEL_BUILD)/pemca_channel_tb $(MODEL_BUILD)/pemca_step_tb
 
-.PHONY: model-bin model-tone model-spectrum
+.PHONY: model-bin model-tone model-spectrum model-record
 
 model-bin: $(MODEL_BIN)
 
@@ -170,6 +170,24 @@ model-tone: $(MODEL_BUILD)/pemca_channel_tb
 # spectrum of a tone record, as in `make model-spectrum RECORD=build/model/tone.txt PNG=build/model/tone.png`
 model-spectrum: $(VENV)/.plot
 	$(VENV)/bin/python scripts/model_spectrum.py $(RECORD) $(PNG)
+
+# 10 s of a 1 mVpp tone through the model, with the parameters, noise and offset that the model
+# testbench measures at tt, and the spectrum of its output
+MODEL_RUN := build/model_record
+MODEL_RECORD := doc/records/model_record_tt.txt
+
+model-record: layout $(VENV)/.plot
+	rm -rf $(MODEL_RUN)
+	mkdir -p $(MODEL_RUN) $(dir $(MODEL_RECORD))
+	command="signoff sim $(CONFIG) model --corner tt --out $(MODEL_RUN)/signoff"; \
+	{ echo "$$ $$command"; $$command 2>&1; echo "exit status $$?"; } > $(MODEL_RECORD)
+	$(MAKE) --no-print-directory MODEL_BUILD=$(MODEL_RUN) $(MODEL_RUN)/pemca_channel_tb
+	command="$(MODEL_RUN)/pemca_channel_tb $$(tr '\n' ' ' < $(MODEL_RUN)/signoff/spec/model/tt/model/model_params.txt) +stop_ms=10000 +window_ms=9000 +step_ns=40 +record=$(MODEL_RUN)/record.txt +record_us=50 +verilator+quiet"; \
+	{ echo "$$ $$command"; $$command 2>&1; echo "exit status $$?"; } >> $(MODEL_RECORD)
+	command="$(VENV)/bin/python scripts/model_spectrum.py $(MODEL_RUN)/record.txt doc/model_spectrum.png --title 'Model, 10 s of 1 mVpp at 100 Hz, tt (make model-record)'"; \
+	{ echo "$$ $$command"; eval $$command 2>&1; echo "exit status $$?"; } >> $(MODEL_RECORD)
+	cat $(MODEL_RECORD)
+	! grep -q "^exit status [1-9]" $(MODEL_RECORD)
 
 # delay-chain fit and dead-time prediction
 alpha:

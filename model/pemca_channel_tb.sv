@@ -29,6 +29,7 @@ module pemca_channel_tb;
   logic have_previous = 1'b0;
   logic done = 1'b0;
   real next_record_s = 0.0;
+  int record_rows = 0;
   real next_progress_s = 0.0;
 
   function automatic real setting(input string name, input real default_value);
@@ -134,7 +135,9 @@ module pemca_channel_tb;
     accumulate(now_s, vin, vout);
     if (record_file != 0 && now_s >= next_record_s - 1e-12) begin
       $fdisplay(record_file, "%.9e %.9e %.9e", now_s, vin, vout);
-      next_record_s += record_us * 1e-6;
+      // place each row on the grid itself, so that rounding does not build up over a long record
+      record_rows++;
+      next_record_s = record_rows * record_us * 1e-6;
     end
     if (now_s >= next_progress_s - 1e-12) begin
       $fdisplay(STDERR, "pemca_channel_tb: %g ms", now_s * 1e3);

@@ -21,43 +21,55 @@ moved to 5 kHz: the OTA's offset, its flicker noise and the chopper ripple.
 
 ## Results
 
-The figures below come from `signoff run signoff/pemca.toml`, with the drawn clock generator and both
-chopper quads extracted from their layouts (`make layout`) and the other four blocks simulated from their
-schematics with estimated wire loads. The sign-off report labels a row "on the schematic" whenever its
-testbench holds a block that is not drawn, so only the dead-time rows, whose testbench holds the drawn
-core alone, read as extracted there. Offset is the worst of 10 fixed-seed mismatch samples. Noise is a
-.noise estimate with the clock held in phase 1, folded from the chopper frequency and its odd harmonics up
-to the 15th.
+The figures below are simulations of this design by `signoff sim signoff/pemca.toml BENCH --corner CORNER`,
+with the drawn clock generator and both chopper quads extracted from their layouts (`make layout`) and the
+other four blocks simulated from their schematics with estimated wire loads ("extracted core"). CI judges
+the same rows with `signoff run signoff/pemca.toml`, whose report labels a row "on the schematic" whenever
+its testbench holds a block that is not drawn, so only the dead-time rows read as extracted there. Offset is
+the worst of 10 fixed-seed mismatch samples. Noise is a .noise estimate with the clock held in phase 1,
+folded from the chopper frequency and its odd harmonics up to the 15th. The gain, noise, dead time and
+supply current come from the transistor runs inside the model testbench, which are the tone, noise and
+deadtime testbenches' own decks.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Testbench | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| gain at 100 Hz (dB) | 39.5 to 40.5 | 39.98 | 40.04 | 39.99 | 39.91 | 39.86 | tone | extracted core |
-| input noise, 0.5 to 150 Hz (nV/rtHz) | 40 or less | 31.1 | 29.9 | 32.6 | 30.9 | 35.0 | noise | extracted core |
-| residual offset (uV) | 20 or less | 0.055 | 0.36 | 0.21 | 0.014 | 0.015 | offset | extracted core |
-| dead time, phase 1 to 2 (ns) | 3 to 12 | 6.73 | 9.53 | 10.56 | 4.51 | 5.19 | deadtime | extracted core |
-| dead time, phase 2 to 1 (ns) | 3 to 12 | 6.74 | 9.55 | 10.57 | 4.51 | 5.19 | deadtime | extracted core |
-| differential phase margin (deg) | 60 or more | 126.2 | 127.4 | 125.5 | 128.8 | 128.5 | loop | extracted core |
-| common-mode phase margin (deg) | 60 or more | 66.6 | 67.0 | 68.7 | 65.0 | 69.4 | loop | extracted core |
-| input common-mode error after start-up (mV) | 10 or less | 3.5 | 2.5 | 2.5 | 4.8 | 4.6 | startup | extracted core |
-| supply current (uA) | 120 or less, tt | 72.5 | 73.1 | 73.2 | 71.7 | 71.7 | tone | extracted core |
+| gain at 100 Hz (dB) | 39.5 to 40.5 | 39.93 | 39.95 | 39.92 | 39.89 | 39.84 | model | extracted core |
+| model against transistors (dB) | 0.3 or less | 0.027 | 0.087 | 0.059 | 0.026 | 0.077 | model | model |
+| input noise, 0.5 to 150 Hz (nV/rtHz) | 40 or less | 24.9 | 24.4 | 26.5 | 24.1 | 26.8 | model | extracted core |
+| residual offset (uV) | 20 or less | 0.05 | 0.33 | 0.53 | 0.015 | 0.022 | offset | extracted core |
+| dead time, phase 1 to 2 (ns) | 3 to 12 | 6.73 | 9.53 | 10.56 | 4.51 | 5.19 | model | extracted core |
+| dead time, phase 2 to 1 (ns) | 3 to 12 | 6.74 | 9.55 | 10.57 | 4.51 | 5.19 | model | extracted core |
+| differential phase margin (deg) | 60 or more | 132.2 | 127.0 | 130.3 | 133.2 | 133.0 | loop | extracted core |
+| same, leads off (deg) | 60 or more | 66.7 | 65.9 | 65.0 | 68.9 | 69.1 | loop | extracted core |
+| common-mode phase margin (deg) | 60 or more | 75.8 | 77.9 | 77.7 | 74.2 | 77.1 | loop | extracted core |
+| input common-mode error after start-up (mV) | 10 or less | 2.67 | 1.94 | 1.91 | 3.68 | 3.60 | startup | extracted core |
+| supply current (uA) | 120 or less, tt | 90.6 | 91.4 | 91.5 | 89.7 | 89.5 | model | extracted core |
 
-"Extracted core" means the extracted `pemca_clkgen` and `pemca_chop` with the schematic of the rest. The noise stretch goal of 30 nV/rtHz is
-missed at every corner but ss_cold, and the offset stretch goal of 5 uV is met at every corner. To check
-that the offset testbench sees a real input offset, a copy of its tt deck was run once on the schematic
-with a 10 uV differential source added in series with one electrode, and it read back 10.2 uV of the
-right sign.
+Both stretch goals are met at every corner: noise of 30 nV/rtHz or less and residual offset of 5 uV or
+less. The noise goal took three recorded attempts (`doc/design_notes.md`): a tail of 53 uA instead of
+34 uA, Cin and Cfb of 202 and 2 units instead of 101 and 1, and 1.06 pF on each OTA output. To check
+that the offset testbench sees a real input offset, a copy of its tt deck was run once on the schematic,
+before those changes, with a 10 uV differential source added in series with one electrode, and it read back
+10.2 uV of the right sign.
 
 The mismatch rows of the dead time, the loop margins, the OTA output common mode and the CMFB control
 currents run 10 fixed-seed samples at every corner in CI. The crossings of the supply, temperature and
 passive ranges (`make crossings`: ss at 1.98 V and 0 C, ff at 1.62 V and 70 C, ss at 1.62 V and 0 C with
 res and cap low, ff at 1.98 V and 70 C with res and cap high) and the channel's gain at tt and start-up at
 ss_cold over 10 mismatch samples (`make mismatch-records`) run outside CI with the extracted core, and
-their records are in `doc/records/`. Every row is met there. The narrowest margin is the common-mode phase
-margin of 62.8 degrees at ss with 1.62 V, 0 C and res and cap low. Over mismatch the gain at tt spans
-39.90 to 40.10 dB and the start-up error at ss_cold 2.39 to 2.48 mV.
+their records are in `doc/records/`. Every row is met at the crossings. The narrowest margins there are
+the gain of 39.77 dB at ff with 1.98 V, 70 C and res and cap high, the leads-off margin of 65.8 degrees
+at ss with 1.98 V and 0 C, and the OTA output common mode of 784 mV with 3.08 uA of control current at
+the same crossing. Over mismatch the gain at tt spans 39.83 to 39.97 dB and the start-up error at ss_cold 1.83 to 3.39 mV.
 
-Started 100 mV below VCM at ss_cold, the input common mode is 5.0 mV from its operating point after 50 ms,
-and after an enable toggle 2.5 mV (`make startup-cases`, extracted core, records in `doc/records/`).
+After an enable toggle at ss_cold the input common mode is 2.0 mV from its operating point after 50 ms
+(`make startup-cases`, extracted core, records in `doc/records/`). Started 100 mV below VCM at ss_cold, it
+is still moving 3.3 mV in the last 10 ms of the 80 ms record, so the testbench gives no value. The run's
+waveform, read from its run folder, is about 21 mV away at 50 ms and 3.6 mV at 80 ms. Doubling Cin for the noise stretch goal slowed this
+recovery, and `doc/design_notes.md` records why a larger replica current was not kept.
+
+`doc/datasheet.md` is the channel's datasheet, with its input range, noise budget, area and curves, and
+`doc/model.md` describes the real-number model.
 
 ## Drawn core
 
@@ -71,11 +83,12 @@ The core (one clock generator and two quads) covers 785.01 um2 of drawn cells, f
 generator driving two drawn quads. `make layout-png` renders the pictures from the GDS that sign-off
 writes.
 
-The real-number model and its gain row are not built yet. `signoff/pending` lists every open item.
+`signoff/pending` lists every open item.
 
 ## Use
 
-You need ngspice, Magic, Python 3, the SKY130 kit under `$PDK_ROOT`, and the `signoff` command, which
+You need ngspice, Magic, Verilator 5, a C++ compiler, Python 3, the SKY130 kit under `$PDK_ROOT`, and the
+`signoff` command, which
 judges the channel against the specification's locked rows. Only a run whose last line reads SIGNOFF PASS
 is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
@@ -86,8 +99,8 @@ the ripple):
 make tone
 ```
 
-`make tone` draws the core first. Run the tests of the measurements and the sizing script, which make
-their own Python environment with pytest and NumPy under `build/venv` on first use:
+`make tone` draws the core first. Run the tests of the measurements, the sizing script and the model, which
+make their own Python environment with pytest and NumPy under `build/venv` on first use:
 
 ```
 make test
@@ -97,7 +110,10 @@ make test
 corner, `make startup-cases` records the start-up from 100 mV below VCM and across an enable toggle at
 ss_cold in `doc/records/`, and `make alpha` runs the alpha-power fit and prints its dead-time prediction.
 `make loop-cases` records the loop margins with shorted electrodes and with the leads off, `make crossings`
-and `make mismatch-records` record the runs that are too long for CI. CI (`.ci/run`) runs the tests,
+and `make mismatch-records` record the runs that are too long for CI. `make model-bin` builds the model's
+testbenches, `make model-record` runs 10 s of a tone through the model with the parameters that the model
+testbench measures at tt and plots its spectrum, and `make datasheet-records` and `make datasheet-plots`
+make the datasheet's runs and curves. CI (`.ci/run`) runs the tests,
 draws the core, then runs `signoff run` on every configuration in `signoff/`, and prints
 `signoff/pending`.
 
@@ -119,11 +135,12 @@ draws the core, then runs `signoff run` on every configuration in `signoff/`, an
 |---|---|
 | `blocks/` | one SPICE subcircuit a file: `pemca_clkgen`, `pemca_chop`, `pemca_cnet`, `pemca_ota`, `pemca_bias`, `pemca_lpf` and the top `pemca_channel` |
 | `layout/` | the Magic script that draws the core, one file a drawn block |
-| `benches/` | the ngspice testbenches and the post scripts that measure their records |
-| `scripts/` | the alpha-power sizing script, the generators of `pemca_cnet` and `pemca_lpf`, and the layout renderer |
+| `benches/` | the ngspice testbenches, the post scripts that measure their records, and the model testbench that measures the model's parameters |
+| `model/` | the real-number SystemVerilog model of the channel and its Verilator testbenches |
+| `scripts/` | the alpha-power sizing script, the generators of `pemca_cnet` and `pemca_lpf`, the layout renderer, the area estimate and the datasheet's summaries and plots |
 | `signoff/` | the locked rows and corners, the channel's and the drawn core's configurations and the pending list |
 | `tests/` | tests of the measurements and the sizing script, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | block notes, the design review, the design notes and recorded runs |
+| `doc/` | the datasheet, block notes, the model's guide, the design review, the design notes and recorded runs |
 
 `pemca_ota` has two ports beyond the plan's list, SENP and SENN, at the end. They are the CMFB sense inputs,
 which the channel ties to the outputs, so that the loop testbench can open the common-mode loop.

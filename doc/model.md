@@ -89,10 +89,11 @@ for each m, and the odd intervals around the edges are computed afresh. The inpu
 of each interval and held over it.
 
 The update is exact for held inputs, so the step sets only how often the inputs are sampled and where the
-outputs can be seen. After each edge the closed loop settles with 0.2 to 0.4 us and the electrodes charge
-Cin with about 0.23 us, and a step of at most 40 ns places five or more updates in each of those time
-constants. A testbench that integrates the output by the trapezoid rule therefore sees the settling. At
-40 ns the held noise is also flat within 0.05 % over the 0.4 MHz loop bandwidth.
+outputs can be seen. After each edge the closed loop settles with 0.13 to 0.27 us (a differential
+crossover of 0.6 to 1.2 MHz) and the electrodes charge Cin with 0.37 to 0.49 us, and a step of at most
+40 ns places three or more updates in each of those time constants. A testbench that integrates the output
+by the trapezoid rule therefore sees the settling. The held noise is flat within 0.1 % up to 1.2 MHz at
+20 ns, and within 0.4 % at 40 ns.
 
 ## What is left out
 
@@ -108,6 +109,26 @@ constants. A testbench that integrates the output by the trapezoid rule therefor
   through the signed residual `+vos_uv=`.
 - The two sides are identical, so there is no mismatch, and supply and temperature act only through the
   parameters.
+
+## Agreement with the transistors
+
+The model testbench of sign-off (`signoff sim signoff/pemca.toml model --corner CORNER`) measures every
+parameter above on the transistors of the corner, with the drawn core extracted, builds this model in its
+run folder and runs the tone testbench with them. It runs the transistor tone testbench beside it and
+compares the two gains. The transistor tone is never passed to the model.
+
+| Corner | Model (dB) | Transistors (dB) | Difference (dB) | CPU time of the testbench (s) |
+|---|---|---|---|---|
+| tt | 39.900 | 39.928 | 0.027 | 120 |
+| ss_cold | 39.860 | 39.947 | 0.087 | 116 |
+| ss_hot | 39.864 | 39.923 | 0.059 | 107 |
+| ff_cold | 39.913 | 39.888 | 0.026 | 119 |
+| ff_hot | 39.915 | 39.838 | 0.077 | 106 |
+
+The model reads low at the slow corners and high at the fast ones, by less than 0.09 dB. Of the 0.27 dB
+that the model loses from its capacitor ratio at tt, a first-order estimate gives 0.10 dB to the finite
+loop gain, 0.15 dB to the settling after each edge (the electrodes into Cin and the closed loop, each with
+about 0.43 us) and 0.02 dB to the filter at 100 Hz.
 
 ## Testbenches
 

@@ -1,0 +1,233 @@
+# PEMCA channel datasheet
+
+PEMCA is one channel of a wearable ECG front end on SKY130. It is a chopper-stabilised, capacitively
+coupled amplifier with a fixed gain of 40 dB (100) from its electrode inputs to a differential output
+that is low-pass filtered for an ADC. The input chopper moves the electrode signal to 5 kHz, a fully
+differential folded-cascode OTA with capacitive feedback (Cin/Cfb = 202/2 MIM units) amplifies it, the
+output chopper brings it back to baseband, and two RC sections remove the OTA's offset, its flicker noise and
+the chopper ripple, which the output chopper leaves at 5 kHz and its odd harmonics. A non-overlapping clock
+generator of cross-coupled NAND gates, whose dead time is set by long-channel NMOS delay chains, drives both
+choppers from the 5 kHz clock pin.
+
+You supply the chopper clock, a 1 uA bias current and the 0.7 V common-mode reference. The channel passes
+DC from its electrodes to its output (there is no DC servo loop yet), so the electrodes' DC offset must stay
+within the range given under "Input range".
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| EN | in | static enable, high is on; low stops the bias and every current of the OTA |
+| CLK | in | 5 kHz chopper clock, 50 % duty, high is phase 1 |
+| IBIAS | in | 1.0 uA sunk by the channel |
+| VCM | in | 0.7 V common-mode reference for the inputs and the outputs |
+| INP, INN | in | electrode inputs |
+| OUTP, OUTN | out | OUTP - OUTN = +100 (INP - INN), low-pass filtered, for a 2 pF ADC input each |
+
+## Operating conditions
+
+| Condition | Value |
+|---|---|
+| supply | 1.62 to 1.98 V |
+| temperature | 0 to 70 C |
+| clock | 5 kHz, 0 to VDD, 5 ns edges, 1 kohm source |
+| bias current | 1.0 uA into IBIAS |
+| common-mode reference | 0.7 V through 10 kohm, 100 nF to VSS |
+| electrodes | 10 kohm each, common mode at VCM |
+| load | 2 pF on each output |
+
+The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C), ss_hot (1.62 V, 70 C), ff_cold (1.98 V, 0 C) and
+ff_hot (1.98 V, 70 C). Slow transistors go with high poly resistance and MIM capacitance, and fast ones with
+low.
+
+## Results
+
+Every figure below is a simulation. "Extracted core" means that the drawn clock generator and both chopper
+quads are extracted from their layouts and the other four blocks are simulated from their schematics with
+estimated wire loads. "Model" means the real-number model of `doc/model.md`. Each figure comes from
+`signoff sim signoff/pemca.toml BENCH --corner CORNER` on this design, with the testbench named in the
+table; the offset runs add `--samples 10` and give the worst of ten fixed-seed mismatch samples. The noise is
+a .noise estimate with the clock held in phase 1, folded from 5 kHz and its odd harmonics up to the 15th
+into 0.5 to 150 Hz, because ngspice has no periodic noise analysis. `signoff run signoff/pemca.toml`
+judges the same rows in CI.
+
+| Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Testbench | Netlist |
+|---|---|---|---|---|---|---|---|---|
+| gain at 100 Hz (dB) | 39.5 to 40.5 | 39.93 | 39.95 | 39.92 | 39.89 | 39.84 | model (its transistor tone) | extracted core |
+| model gain at 100 Hz (dB) | 39.5 to 40.5 | 39.90 | 39.86 | 39.86 | 39.91 | 39.91 | model | model |
+| model against transistors (dB) | 0.3 or less | 0.027 | 0.087 | 0.059 | 0.026 | 0.077 | model | model and extracted core |
+| input noise, 0.5 to 150 Hz (nV/rtHz) | 40 or less | 24.9 | 24.4 | 26.5 | 24.1 | 26.8 | model (its noise run) | extracted core |
+| residual offset (uV) | 20 or less | 0.05 | 0.33 | 0.53 | 0.015 | 0.022 | offset | extracted core |
+| dead time, phase 1 to 2 (ns) | 3 to 12 | 6.73 | 9.53 | 10.56 | 4.51 | 5.19 | model (its dead-time run) | extracted core |
+| dead time, phase 2 to 1 (ns) | 3 to 12 | 6.74 | 9.55 | 10.57 | 4.51 | 5.19 | model (its dead-time run) | extracted core |
+| differential phase margin (deg) | 60 or more | 132.2 | 127.0 | 130.3 | 133.2 | 133.0 | loop | extracted core |
+| same, leads off (1 Gohm electrodes) (deg) | 60 or more | 66.7 | 65.9 | 65.0 | 68.9 | 69.1 | loop | extracted core |
+| same, electrodes shorted (1 mohm) (deg) | 60 or more | 101.0 | 103.5 | 102.0 | 103.2 | 103.8 | loop | extracted core |
+| common-mode phase margin (deg) | 60 or more | 75.8 | 77.9 | 77.7 | 74.2 | 77.1 | loop | extracted core |
+| input common-mode error 50 ms after power-up (mV) | 10 or less | 2.67 | 1.94 | 1.91 | 3.68 | 3.60 | startup | extracted core |
+| supply current (uA) | 120 or less, tt | 90.6 | 91.4 | 91.5 | 89.7 | 89.5 | model (its transistor tone) | extracted core |
+| output ripple, peak to peak (mV) |  | 0.43 | 0.46 | 0.39 | 0.47 | 0.45 | model (its transistor tone) | extracted core |
+
+The model testbench runs the transistor tone, noise, offset and dead-time testbenches itself at each corner
+(the same decks as the tone, noise, offset and deadtime testbenches, with nominal devices for its offset),
+so those rows name it. The loop testbench runs with electrodes of 10 kohm, 1 mohm and 1 Gohm at each
+corner. The
+stretch goals are met at every corner: noise of 30 nV/rtHz or less and residual offset of 5 uV or less.
+
+## Model
+
+`model/pemca_channel.sv` is a real-number SystemVerilog model of the channel for chip-level simulation in
+Verilator, described in `doc/model.md`. It takes the OTA's open-loop gain and unity-gain frequency, the
+capacitors, the pseudo-resistors, the input switch, the low-pass sections, the dead time, the noise density
+and the signed residual offset of the corner as required parameters. The model testbench of sign-off
+measures all of them on the transistors at each corner and runs the model's tone, and it compares the
+model's gain with the transistor tone's, which it never passes to the model.
+
+| Parameter | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| OTA open-loop gain (dB) | 80.7 | 81.5 | 81.3 | 79.2 | 78.1 |
+| OTA unity-gain frequency, single-pole fit (MHz) | 44.6 | 40.8 | 39.0 | 49.6 | 45.6 |
+| Cin (pF) | 41.62 | 47.28 | 47.28 | 36.35 | 36.35 |
+| Cfb, chopped (fF) | 408.3 | 464.8 | 464.2 | 356.3 | 355.2 |
+| Cin/Cfb | 101.94 | 101.72 | 101.85 | 102.02 | 102.33 |
+| rest of the OTA input node (pF) | 6.88 | 6.72 | 6.98 | 6.83 | 7.07 |
+| Rb (Mohm) | 385 | 433 | 369 | 406 | 305 |
+| Rf (Gohm) | 4.62 | 5.19 | 4.43 | 4.87 | 3.66 |
+| input switch (ohm) | 253 | 1012 | 818 | 101 | 165 |
+| low-pass sections, R (Mohm) and C (pF) a side | 1.00, 41.1 | 1.10, 46.1 | 1.14, 46.1 | 0.85, 36.3 | 0.88, 36.3 |
+
+Cfb is the feedback transcapacitance at 5 kHz and its odd harmonics, weighted by 1/n^2 as the output
+chopper weights them. The distributed gate capacitance of the Rf string lowers it by about 1 % below
+two units, so the ratio reads above 101. The model testbench takes 106 to 120 s of CPU time a corner,
+with other runs sharing the cores.
+
+## Input range
+
+The feedback pseudo-resistor strings conduct exponentially while an output is above its OTA input and pass
+only about I0/12 while it is below, so a large chopped output swing pumps the OTA inputs upward and the
+gain falls. The runs below use the tone testbench with a set amplitude and a DC differential offset at the
+electrodes (`make datasheet-records`, extracted core, records in `doc/records/datasheet/`).
+
+| Corner | Tone (mVpp) | Gain (dB) | OTA input common mode (mV) | Shift from 1 mVpp (mV) |
+|---|---|---|---|---|
+| tt | 1 | 39.93 | 702.4 | 0 |
+| tt | 5 | 39.88 | 718.5 | +16.1 |
+| tt | 10 | 37.49 | 760.3 | +57.9 |
+| ss_cold | 1 | 39.95 | 707.0 | 0 |
+| ss_cold | 5 | 39.44 | 733.9 | +26.9 |
+| ss_cold | 10 | 36.78 | 769.6 | +62.6 |
+
+The gain holds within 0.05 dB up to 5 mVpp at tt, but at ss_cold a 5 mVpp tone already costs 0.5 dB and
+leaves the gain just below 39.5 dB. ECG signals at the electrodes stay near 1 mVpp.
+
+| Corner | Electrode offset (mV) | Gain (dB) | Output DC (mV) | OTA input common mode (mV) |
+|---|---|---|---|---|
+| tt | 0.5 | 39.94 | 49.8 | 703.4 |
+| tt | 1 | 39.98 | 99.7 | 706.5 |
+| tt | 2 | 39.57 | 198.0 | 723.2 |
+| tt | 3 | 35.10 | 274.8 | 750.0 |
+| tt | 5 | 20.12 | 326.2 | 784.0 |
+| ss_cold | 0.5 | 39.95 | 50.0 | 709.0 |
+| ss_cold | 1 | 39.90 | 99.7 | 715.1 |
+| ss_cold | 2 | 37.91 | 190.5 | 740.0 |
+| ss_cold | 3 | 32.56 | 253.2 | 763.7 |
+| ss_cold | 5 | 29.08 | 325.8 | 789.5 |
+
+The runs at 10 mV are in the records as well.
+
+The channel passes DC, so a DC offset between the electrodes appears at the output 100 times larger and is
+chopped at the OTA output like the signal. The largest electrode offset that keeps the gain at 100 Hz within
+39.5 to 40.5 dB is 2 mV at tt and 1 mV at ss_cold, on the list of 0.5, 1, 2, 3, 5 and 10 mV. Electrodes on skin can differ by far more than that, so a channel for
+such electrodes needs the DC servo loop that the specification leaves to later work.
+
+## Noise budget
+
+The budget splits the folded input-referred estimate across the blocks. It is a .noise estimate around the
+chopper frequency and its folded odd harmonics, with the clock held in phase 1, in nV/rtHz (`make
+datasheet-records`, extracted core). The spectrum of every noisy device is grouped, referred to the input
+with the channel's own gain and folded. The groups add up to the total as powers within 1 %, and a run with
+the electrodes made noiseless (resistors with noisy=0) drops the total by exactly the electrode group.
+
+| Group | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| OTA and bias | 15.8 (40 %) | 15.7 (42 %) | 16.3 (38 %) | 15.7 (42 %) | 16.6 (39 %) |
+| chopper switches, both quads | 2.66 (1 %) | 4.97 (4 %) | 5.09 (4 %) | 1.54 (0.4 %) | 2.29 (0.7 %) |
+| pseudo-resistors, Rb and Rf | 6.18 (6 %) | 5.37 (5 %) | 6.35 (6 %) | 6.24 (7 %) | 8.18 (9 %) |
+| electrodes, 2 x 10 kohm | 18.0 (52 %) | 17.1 (50 %) | 19.2 (53 %) | 17.1 (51 %) | 19.2 (51 %) |
+| total | 24.9 | 24.4 | 26.5 | 24.1 | 26.8 |
+| low-pass filter, beside the total | 0.36 | 0.32 | 0.37 | 0.37 | 0.43 |
+
+The shares are of the total noise power. The electrodes of the bench give half of it, so the channel adds
+about as much noise as a third electrode resistor. Within the OTA, the input pair and the folding sinks
+give most of it, in thermal noise and in the sinks' flicker noise at 5 kHz. The switches matter only at
+the slow corners, where the NMOS half of each transmission gate at 0.7 V has about 1 kohm.
+
+The low-pass filter's own noise lies outside the specification's estimate and is shown beside it.
+
+## Area
+
+The clock generator and the two chopper quads are drawn. Their areas come from
+`signoff run signoff/pemca_core.toml`. The other blocks are not drawn yet, and their figures are the sum of
+their device areas from the schematics (`python3 scripts/area_estimate.py`): gate and diffusion areas of the
+transistors, capacitor plates and resistor bodies, without spacing, wells or routing. A drawn block will be
+larger.
+
+| Block | Instances | Area (um2) | Source |
+|---|---|---|---|
+| `pemca_clkgen` | 1 | 381 | drawn |
+| `pemca_chop` | 2 | 2 x 202 | drawn |
+| `pemca_cnet` | 1 | 40,919 | device area, estimated |
+| `pemca_ota` | 1 | 20,041 | device area, estimated |
+| `pemca_lpf` | 1 | 26,024 | device area, estimated |
+| `pemca_bias` | 1 | 6,074 | device area, estimated |
+| total | | 93,843 | drawn core and estimated device area |
+
+The MIM capacitors of `pemca_cnet` and `pemca_lpf` make up most of the area.
+
+## Curves
+
+`make datasheet-plots` runs the testbenches behind the first three curves and draws them with
+`scripts/plot_datasheet.py`. `make model-record` makes the fourth, and `make layout-png` the layouts.
+
+![Differential output of a 1 mVpp tone at tt](datasheet_tone.png)
+
+The differential output of a 1 mVpp, 100 Hz tone at tt against 100 times the input
+(`signoff sim signoff/pemca.toml tone --corner tt`, extracted core). The output trails the input by the
+low-pass filter's delay of about 0.13 ms.
+
+![Input-referred noise density at tt and ff_hot](datasheet_noise.png)
+
+The input-referred noise density with the clock held in phase 1, and its folded average over 0.5 to
+150 Hz (`signoff sim signoff/pemca.toml noise --corner tt`, and ff_hot, extracted core). Below a few
+kilohertz the unchopped density is the pseudo-resistors' noise current on the input capacitors and the OTA's flicker noise, which the chopper
+moves away from the band. Only the density around 5 kHz and its odd harmonics folds into the band.
+
+![Dead time over the corners](datasheet_dead_time.png)
+
+The dead time of both edges at the chopper switch gates over the five corners, against the limits of 3
+and 12 ns (`signoff sim signoff/pemca.toml deadtime --corner CORNER`, extracted core).
+
+![Output spectrum of the model](model_spectrum.png)
+
+The output spectrum of the real-number model over 10 s of a 1 mVpp tone at tt, referred to the input, with
+the parameters, noise and offset that the model testbench measured at tt (`make model-record`, record in
+`doc/records/model_record_tt.txt`). The band from 0.5 to 150 Hz (shaded) averages 25.3 nV/rtHz away from
+the tone, against the 24.9 nV/rtHz that the model was given. The filter rolls the noise off above its
+1.4 kHz corner.
+
+| Clock generator | Chopper quad |
+|---|---|
+| ![pemca_clkgen](pemca_clkgen.png) | ![pemca_chop](pemca_chop.png) |
+
+The drawn clock generator (381 um2) and chopper quad (202 um2), rendered from the GDS that sign-off writes.
+
+## Known limits
+
+- The channel passes DC. An electrode offset of more than 1 mV at ss_cold or 2 mV at tt collapses the gain (see "Input range").
+- Pulled 100 mV below VCM, the OTA inputs recover through the pseudo-resistors at a slew of about I0 over
+  their capacitance, and at ss_cold they are still about 21 mV away after 50 ms and 3.6 mV after 80 ms.
+- One of ten mismatch samples at ss_cold once latched an Rf string after power-up, before the OTA's
+  output common mode was centred. The case is open in `doc/design_review.rst`, and a power-on preset of VPR
+  would mend it.
+- The noise figures are .noise estimates with the clock held in phase 1, not a periodic noise analysis.
