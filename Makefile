@@ -17,6 +17,7 @@ MISMATCH_RECORDS := doc/records/mismatch/tone_mm_tt.txt doc/records/mismatch/sta
 all: test tone
 
 PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 # drawn core, redrawn on every call since it takes seconds

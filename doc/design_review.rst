@@ -6,8 +6,8 @@ concrete examples through it. Each row gives the failing case, its severity, the
 none) and the testbench run that covers it. Rows 1 to 8 come from the first review of the plan, rows 9
 to 11 from a second reading of the plan and the specification, rows 12 to 14 from a review of the built
 channel, row 15 from the review of the plan's drawn core, row 16 from the channel's start-up over
-mismatch, rows 17 to 19 from the second review round of the plan's model, and rows 20 to 22 from the
-datasheet's runs and the noise stretch attempts.
+mismatch, rows 17 to 19 from the second review round of the plan's model, rows 20 to 22 from the
+datasheet's runs and the noise stretch attempts, and row 23 from a CI run.
 
 .. list-table::
    :header-rows: 1
@@ -212,3 +212,10 @@ datasheet's runs and the noise stretch attempts.
        corners.
      - The loop testbench at every corner with electrodes of 1 mohm and 1 Gohm (row
        ``pm_diff_electrodes``), and ``make loop-cases``.
+   * - 23
+     - In an environment without PDK_ROOT, ``make layout`` stopped: the kit's ``sky130A.magicrc`` reads
+       PDK_ROOT from the environment and looked for the technology file under the empty home instead.
+     - medium
+     - The Makefile exports PDK_ROOT (``/opt/pdk`` unless set), so Magic sees the same kit as the rest
+       of the build.
+     - ``.ci/run`` on a clean clone with an environment of PATH and an empty home alone.
