@@ -79,17 +79,15 @@ def budget(table):
     print("noise_budget: " + ", ".join(f"{group} {len(names)}" for group, names in members.items()), file=sys.stderr)
 
     # refer each group to the input with the total's own gain
-    count = len(table["frequency"])
+    gains = []
+    for frequency, output, referred in zip(table["frequency"], table["onoise_spectrum"], table["inoise_spectrum"]):
+        if output <= 0:
+            raise MeasureError(f"output density is not positive at {frequency:g} Hz")
+        gains.append(referred / output)
     densities = {}
     for group, names in members.items():
-        power = []
-        for index in range(count):
-            output = table["onoise_spectrum"][index]
-            if output <= 0:
-                raise MeasureError(f"output density is not positive at {table['frequency'][index]:g} Hz")
-            gain = table["inoise_spectrum"][index] / output
-            power.append(sum(table[name][index] ** 2 for name in names) * gain ** 2)
-        densities[group] = power
+        densities[group] = [sum(table[name][index] ** 2 for name in names) * gain ** 2
+                            for index, gain in enumerate(gains)]
     return densities
 
 

@@ -1,28 +1,19 @@
 """Dead-time post script."""
 
 import os
-import subprocess
-import sys
 
 import pytest
 
+import post_runner
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
-POST = os.path.join(ROOT, "benches", "deadtime_post.py")
 
 
 def run_post(case):
     """Run the post script on one case folder and return (status, figures, stderr)."""
     print(f"running deadtime_post.py on {case}")
-    environment = dict(os.environ, SIGNOFF_DIR=os.path.join(CASES, case))
-    result = subprocess.run([sys.executable, POST], capture_output=True, text=True,
-                            env=environment, cwd=ROOT)
-    figures = {}
-    for line in result.stdout.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            figures[name] = float(value)
-    return result.returncode, figures, result.stderr
+    return post_runner.run_post("deadtime_post.py", os.path.join(CASES, case))
 
 
 def test_known_dead_times():

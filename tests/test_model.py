@@ -9,6 +9,7 @@ import sys
 import numpy as np
 import pytest
 
+from post_runner import figures_of
 from model_spectrum import (RecordError, band_density, read_record, remove_tone, tone_gain,
                             welch_density)
 
@@ -58,13 +59,8 @@ def run(binaries, bench, parameters, **settings):
     arguments = [f"+{name}={value}" for name, value in {**parameters, **settings}.items()]
     print(f"test_model: {bench} {' '.join(arguments)}", file=sys.stderr)
     result = subprocess.run([binaries[bench], *arguments], capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            figures[name.strip()] = float(value)
     print(result.stdout, result.stderr)
-    return result.returncode, figures, result.stdout + result.stderr
+    return result.returncode, figures_of(result.stdout), result.stdout + result.stderr
 
 
 def tone_gain_db(binaries, parameters, **settings):
