@@ -181,6 +181,18 @@ the 0.5 pF on each output and the common-mode crossover near 1.4 to 1.8 MHz. The
 40.04 dB over the corners instead of 39.78 to 40.17 dB, the ripple at ff_hot fell from 2.8 to 0.34 mV,
 and the noise at ff_hot from 36.9 to 35.0 nV/rtHz (`signoff run signoff/pemca.toml`, extracted core).
 
+## Model
+
+**Model build of 16 MB of C++.** The first model called its update task from the tick, the clock edges
+and the end of the dead time. Verilator expands every call of a task in place, so the build generated
+16 MB of C++ and took 60 s. The fix advances the states in one `always` block that the other processes
+wake through an event, which brings one build to about 8 s.
+
+**Long model record not uniformly spaced.** The first 10 s record of `make model-record` failed in
+`scripts/model_spectrum.py` because its rows drifted off the 50 us grid: the testbench added the record
+interval to the next row's time on every row, and the rounding built up until a row landed on the next
+40 ns update. The fix places row k at k times the interval.
+
 ## Noise stretch goal
 
 The noise budget of the channel as it stood (`make datasheet-records` before the change, extracted core)
