@@ -152,10 +152,10 @@ build/datasheet/plot_%: FORCE
 	signoff sim $(CONFIG) $$bench --corner $$corner --out $@
 
 
-# real-number model: both testbenches, the tone at the realistic corner and a record's spectrum
+# real-number model: its testbenches, the tone at the realistic corner and a record's spectrum
 MODEL_BUILD ?= build/model
 MODEL_CASE := tests/cases/model_realistic.txt
-MODEL_BIN := $(MODEL_BUILD)/pemca_channel_tb $(MODEL_BUILD)/pemca_step_tb
+MODEL_BIN := $(MODEL_BUILD)/pemca_channel_tb $(MODEL_BUILD)/pemca_step_tb $(MODEL_BUILD)/pemca_servo_tb
 
 .PHONY: model-bin model-tone model-spectrum model-record
 
@@ -196,3 +196,35 @@ alpha:
 
 clean:
 	rm -rf build
+
+# fine servo loop over long records of the model, with the parameters of the model testbench at tt and
+# ss_cold: the response at 0.5 and 150 Hz against 100 Hz, and a 300 mV electrode step (code 29) with FAST
+# held high for 5 ms and without FAST
+SERVO_RUN := build/servo_records
+SERVO_RECORDS := doc/records/servo
+SERVO_CORNERS := tt ss_cold
+
+.PHONY: servo-records
+servo-records: layout $(VENV)/.plot
+	rm -rf $(SERVO_RUN)
+	mkdir -p $(SERVO_RUN) $(SERVO_RECORDS)
+	$(MAKE) --no-print-directory MODEL_BUILD=$(SERVO_RUN) $(SERVO_RUN)/pemca_channel_tb $(SERVO_RUN)/pemca_servo_tb
+	for corner in $(SERVO_CORNERS); do \
+		record=$(SERVO_RECORDS)/servo_$$corner.txt; \
+		command="signoff sim $(CONFIG) model --corner $$corner --out $(SERVO_RUN)/$$corner"; \
+		{ echo "$$ $$command"; $$command 2>&1; echo "exit status $$?"; } > $$record; \
+		params="$$(tr '\n' ' ' < $(SERVO_RUN)/$$corner/spec/model/$$corner/model/model_params.txt)"; \
+		for tone in 0.5:8000:4000 100:25:20 150:25:20; do \
+			hz=$${tone%%:*}; rest=$${tone#*:}; \
+			command="$(SERVO_RUN)/pemca_channel_tb $$params +tone_hz=$$hz +stop_ms=$${rest%%:*} +window_ms=$${rest#*:} +fast_ms=3 +step_ns=40 +verilator+quiet"; \
+			{ echo "$$ tone $$hz Hz"; $$command 2>&1; echo "exit status $$?"; } >> $$record; \
+		done; \
+		for fast in 5 0; do \
+			command="$(SERVO_RUN)/pemca_servo_tb $$params +offset_mv=300 +csign=1 +code=29 +step_ms=1 +fast_ms=$$fast +stop_ms=4000 +step_ns=40 +record=$(SERVO_RUN)/step_$${corner}_fast$$fast.txt +verilator+quiet"; \
+			{ echo "$$ step, FAST for $$fast ms"; $$command 2>&1; echo "exit status $$?"; } >> $$record; \
+		done; \
+		cat $$record; \
+	done
+	command="$(VENV)/bin/python scripts/plot_servo.py $(SERVO_RUN) doc/servo_step.png"; \
+	{ echo "$$ $$command"; $$command 2>&1; echo "exit status $$?"; } >> $(SERVO_RECORDS)/servo_tt.txt
+	! grep -q "^exit status [1-9]" $(SERVO_RECORDS)/*.txt

@@ -14,11 +14,11 @@ Rclk CLKS CLK 1k
 * Device under test
 Xclk VDD 0 EN CLK P1 P1B P2 P2B pemca_clkgen
 
-* Clock routes to both quads, as in the channel
-Cwp1 P1 0 40f
-Cwp1b P1B 0 40f
-Cwp2 P2 0 40f
-Cwp2b P2B 0 40f
+* Clock routes to the three quads and the DAC, as in the channel
+Cwp1 P1 0 60f
+Cwp1b P1B 0 60f
+Cwp2 P2 0 60f
+Cwp2b P2B 0 60f
 
 * Input quad from the electrodes into the input capacitors
 Vel VEL 0 0.7
@@ -36,6 +36,18 @@ Xchout VDD 0 P1 P1B P2 P2B OP ON DP DN pemca_chop
 Rdp DP DF 1meg
 Rdn DN DF 1meg
 Cdf DF 0 40p
+
+* Servo quad from the integrator outputs onto the fine units
+Vsd VSD 0 0.7
+Rsp VSD SP 100k
+Rsn VSD SN 100k
+Xchds VDD 0 P1 P1B P2 P2B SP SN FP FN pemca_chop
+Cfp FP 0 0.45p
+Cfn FN 0 0.45p
+
+* Gate load of the DAC's phase inputs: eight 0.84/0.15 gates and their overlap on each phase
+Cdacp1 P1 0 15f
+Cdacp2 P2 0 15f
 
 .control
 save v(vdd) v(p1) v(p1b) v(p2) v(p2b)

@@ -5,6 +5,8 @@
 .include ../blocks/pemca_ota.spice
 .include ../blocks/pemca_bias.spice
 .include ../blocks/pemca_lpf.spice
+.include ../blocks/pemca_dac.spice
+.include ../blocks/pemca_dsl.spice
 
 * supply and static pins
 Vdd vdd0 0 {vdd}
@@ -26,11 +28,18 @@ Reln src inn {relec}
 * channel from its blocks, with probes after the OTA outputs
 Xclk vdd 0 en clk p1 p1b p2 p2b pemca_clkgen
 Xchin vdd 0 p1 p1b p2 p2b inp inn cp cn pemca_chop
-Xcnet vdd 0 vcm vpr cp cn gp gn op on pemca_cnet
+Xcnet vdd 0 vcm vpr cp cn gp gn op on dp4 dp3 dp2 dp1 dp0 dn4 dn3 dn2 dn1 dn0 fp fn pemca_cnet
 Xota vdd 0 vcm vbp vbpc vbnc vbn gp gn oap oan senp senn pemca_ota
 Xchout vdd 0 p1 p1b p2 p2b op on dp dn pemca_chop
 Xlpf 0 dp dn outp outn pemca_lpf
 Xbias vdd 0 en ibias vcm vbp vbpc vbnc vbn vpr pemca_bias
+
+* servo at code zero with FAST low, the integrator held by a 1 Tohm bench resistor across each C_int
+Xdac vdd 0 vcm p1 p2 0 0 0 0 0 0 dp4 dp3 dp2 dp1 dp0 dn4 dn3 dn2 dn1 dn0 pemca_dac
+Xdsl vdd 0 vcm vbn 0 outp outn sp sn pemca_dsl
+Xchds vdd 0 p1 p1b p2 p2b sp sn fp fn pemca_chop
+Rholdp sp xdsl.vgp 1T
+Rholdn sn xdsl.vgn 1T
 Cadcp outp 0 2p
 Cadcn outn 0 2p
 
@@ -46,10 +55,14 @@ Cwvbp vbp 0 30f
 Cwvbpc vbpc 0 30f
 Cwvbnc vbnc 0 30f
 Cwvbn vbn 0 30f
-Cwp1 p1 0 40f
-Cwp1b p1b 0 40f
-Cwp2 p2 0 40f
-Cwp2b p2b 0 40f
+Cwsp sp 0 30f
+Cwsn sn 0 30f
+Cwfp fp 0 30f
+Cwfn fn 0 30f
+Cwp1 p1 0 60f
+Cwp1b p1b 0 60f
+Cwp2 p2 0 60f
+Cwp2b p2b 0 60f
 
 * differential probes, between the OTA outputs and the feedback network and loads
 Vprobep oap op dc 0 ac 0
@@ -64,7 +77,7 @@ Vsensen oan senn dc 0 ac 0
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(xota.tail) @m.xota.xtail.msky130_fd_pr__pfet_01v8[id] v(oap) v(oan) i(vprobep) i(vproben)
+save v(vdd) v(sp) v(sn) v(xota.tail) @m.xota.xtail.msky130_fd_pr__pfet_01v8[id] v(oap) v(oan) i(vprobep) i(vproben)
 + i(vsensep) i(vsensen) @m.xota.xctlp.msky130_fd_pr__nfet_01v8[id] @m.xota.xctln.msky130_fd_pr__nfet_01v8[id]
 
 * operating point of the tail, the output common mode and the CMFB control sinks
@@ -74,7 +87,9 @@ let tail_ua = 1e6*@m.xota.xtail.msky130_fd_pr__pfet_01v8[id]
 let vocm_mv = 500*(v(oap) + v(oan))
 let ctlp_ua = 1e6*@m.xota.xctlp.msky130_fd_pr__nfet_01v8[id]
 let ctln_ua = 1e6*@m.xota.xctln.msky130_fd_pr__nfet_01v8[id]
-wrdata loop_op.txt tail_vsd_mv tail_ua vocm_mv ctlp_ua ctln_ua
+let servo_vd_mv = 1000*(v(sp) - v(sn))
+let servo_cm_mv = 500*(v(sp) + v(sn))
+wrdata loop_op.txt tail_vsd_mv tail_ua vocm_mv ctlp_ua ctln_ua servo_vd_mv servo_cm_mv
 
 * differential voltage injection
 alter @vprobep[acmag] = 1

@@ -7,7 +7,7 @@ import os
 from wrdata import MeasureError, main_guard, read_table, report, run_dir
 
 RUNS = ("v1r", "v1i", "i1r", "i1i", "v2r", "v2i", "i2r", "i2i")
-OPERATING_POINT = ["tail_vsd_mv", "tail_ua", "vocm_mv", "ctlp_ua", "ctln_ua"]
+OPERATING_POINT = ["tail_vsd_mv", "tail_ua", "vocm_mv", "ctlp_ua", "ctln_ua", "servo_vd_mv", "servo_cm_mv"]
 
 
 def tian_loop_gain(v1, i1, v2, i2):
@@ -99,6 +99,8 @@ def main():
     control = (point["ctlp_ua"][0], point["ctln_ua"][0])
     report("cmfb_lo_ua", min(control))
     report("cmfb_hi_ua", max(control))
+    report("servo_vd_mv", point["servo_vd_mv"][0])
+    report("servo_cm_mv", point["servo_cm_mv"][0])
 
 
 if __name__ == "__main__":

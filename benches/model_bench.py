@@ -1,5 +1,6 @@
 """Real-number model of the channel against its transistors, at one corner."""
 
+import cmath
 import math
 import os
 import re
@@ -23,11 +24,13 @@ CHOPPER_HZ = 5e3
 HARMONICS = range(1, 16, 2)
 FREQUENCIES = {"1m": 1e-3, "1": 1.0, "100": 100.0, "100k": 1e5}
 FREQUENCIES.update({f"{harmonic * 5}k": harmonic * CHOPPER_HZ for harmonic in HARMONICS})
-AC_PAIRS = ["cpa", "gpa", "gpb", "gpc", "dcp", "ote", "fip", "fop", "gop"]
+AC_PAIRS = ["cpa", "gpa", "gpb", "gpc", "dcp", "ote", "fip", "fop", "gop", "gph", "gpi", "osp", "svd", "svx", "otp"]
+DAC_STEPS = 31
 
 # bench conditions of the tone testbench, passed to the model as they are
 ELECTRODE_OHM = 10e3
 ADC_LOAD_F = 2e-12
+TONE_FAST_MS = 3.0
 
 # wire loads of the channel on the nets that the held-node circuits rebuild
 WIRED_NETS = [{"CP": "cpa", "CN": "cna"}, {"OP": "ope", "ON": "one", "DP": "dpe", "DN": "dne"}]
@@ -182,16 +185,28 @@ def network_parameters(points):
     chopper, slow, low, tone = points["5k"], points["1m"], points["1"], points["100"]
     drive = DRIVE_V
 
-    # capacitors at the chopper frequency
+    # capacitors at the chopper frequency, the servo's units apart from the OTA input node's own
     cin = positive("cin", capacitance(chopper["gpa"], 5e3))
     cfb = chopped_capacitance([points[f"{harmonic * 5}k"]["gpb"] for harmonic in HARMONICS])
     cc = positive("cc", capacitance(-chopper["cpa"], 5e3) - cin)
-    cg = positive("cg", capacitance(-chopper["gpc"], 5e3) - cin - capacitance(chopper["gpb"], 5e3))
+    cdac = positive("cdac", capacitance(chopper["gph"], 5e3) / DAC_STEPS)
+    cdsl = positive("cdsl", capacitance(chopper["gpi"], 5e3))
+    cg = positive("cg", capacitance(-chopper["gpc"], 5e3) - cin - capacitance(chopper["gpb"], 5e3)
+                  - DAC_STEPS * cdac - cdsl)
 
     # pseudo-resistors and switch well below every corner
+    # FAST leaves Rb and Rf as they are, so the model's FAST values are the same figures.
     rf = positive("rf", drive / slow["gpb"].real)
     rb = positive("rb", 1 / (-slow["gpc"].real / drive - 1 / rf))
+    rf_fast, rb_fast = rf, rb
     ron = positive("ron", drive / low["dcp"].real)
+
+    # integrator at 1 Hz, where its amplifier holds the summing nodes: R_int from the input current,
+    # C_int from the output, the amplifier's gain from its summing nodes
+    rint = positive("rint", drive / -low["osp"].real)
+    rint_fast = positive("rint_fast", drive / -low["otp"].real)
+    cint = positive("cint", 1 / (2 * math.pi * 1.0 * rint * abs(low["svd"]) / (2 * drive)))
+    servo_a0, servo_fu = single_pole(-slow["svd"] / slow["svx"], -chopper["svd"] / chopper["svx"], 5e3)
 
     # OTA with its load, single-pole fit
     a0, fu = single_pole(low["ote"], points["100k"]["ote"], 1e5)
@@ -203,7 +218,91 @@ def network_parameters(points):
     return {
         "a0": a0, "fu_hz": fu, "cin_f": cin, "cfb_f": cfb, "cg_f": cg, "cc_f": cc,
         "rb_ohm": rb, "rf_ohm": rf, "ron_ohm": ron, "r1_ohm": r1, "c1_f": c1, "r2_ohm": r2, "c2_f": c2,
+        "cdac_f": cdac, "cdsl_f": cdsl, "rint_ohm": rint, "rint_fast_ohm": rint_fast, "cint_f": cint,
+        "servo_a0": servo_a0, "servo_fu_hz": servo_fu, "rb_fast_ohm": rb_fast, "rf_fast_ohm": rf_fast,
     }
+
+
+def servo_offset(path, servo_a0):
+    """Residual input offset of the integrator's amplifier, vx + vd/A, from its held operating point."""
+    table = read_table(path, ["svd_op", "svx_op"], min_rows=1)
+    return table["svx_op"][0] + table["svd_op"][0] / servo_a0
+
+
+def droop(rf, cfb, chopper_hz=CHOPPER_HZ):
+    """Mean over each half period of a chopped square wave after the feedback high-pass Rf Cfb, against none.
+
+    A square wave of half period T through a high-pass of time constant tau keeps (2 tau/T) tanh(T/(2 tau))
+    of its amplitude on average, which is what the output chopper passes on to baseband.
+    """
+    positive("rf", rf)
+    positive("cfb", cfb)
+    ratio = 1 / (2 * chopper_hz) / (2 * rf * cfb)
+    return math.tanh(ratio) / ratio
+
+
+def servo_loop_gain(frequency, parameters, fast):
+    """Loop gain of the fine servo loop at one frequency, from the block figures, without its inverting sign.
+
+    The integrator output reaches the OTA output through Cdsl over the chopped Cfb (with the droop of Rf),
+    the output chopper and the low-pass filter, which R_int loads, and comes back through the integrator,
+    whose amplifier has a single pole.
+    """
+    rint = parameters["rint_fast_ohm" if fast else "rint_ohm"]
+    rf = parameters["rf_fast_ohm" if fast else "rf_ohm"]
+    cint, cfb = parameters["cint_f"], parameters["cfb_f"]
+    r1, c1, r2 = parameters["r1_ohm"], parameters["c1_f"], parameters["r2_ohm"]
+    c2 = parameters["c2_f"] + parameters["cload_f"]
+    a0, gbw = parameters["servo_a0"], parameters["servo_fu_hz"]
+    for name, value in (("rint", rint), ("cint", cint), ("cdsl", parameters["cdsl_f"]), ("servo_a0", a0),
+                        ("servo_fu", gbw), ("r1", r1), ("r2", r2), ("c1", c1), ("c2", c2)):
+        positive(name, value)
+    s = 2j * math.pi * frequency
+
+    # filter from the demodulated output to OUTP, loaded by C2, the ADC and R_int
+    load = s * c2 + 1 / rint
+    middle = 1 + r2 * load
+    filtered = 1 / (middle * (1 + s * r1 * c1) + r1 * load)
+
+    # integrator with a single-pole amplifier
+    gain = a0 / (1 + s * a0 / (2 * math.pi * gbw))
+    ideal = 1 / (s * rint * cint)
+    integrator = ideal / (1 + (1 + ideal) / gain)
+
+    forward = parameters["cdsl_f"] / cfb * droop(rf, cfb)
+    return forward * filtered * integrator
+
+
+def servo_loop(parameters, fast, low_hz=1e-5, high_hz=1e6):
+    """Crossover frequency, phase margin and closed-loop high-pass corner of the fine servo loop."""
+    def magnitude(frequency):
+        return abs(servo_loop_gain(frequency, parameters, fast))
+
+    def highpass(frequency):
+        return abs(1 / (1 + servo_loop_gain(frequency, parameters, fast)))
+
+    if magnitude(low_hz) <= 1 or magnitude(high_hz) >= 1:
+        raise MeasureError(f"servo loop gain does not cross unity between {low_hz:g} and {high_hz:g} Hz")
+    if highpass(low_hz) >= 0.5 ** 0.5 or highpass(high_hz) <= 0.5 ** 0.5:
+        raise MeasureError("servo high-pass has no -3 dB corner in the frequency range")
+
+    # bisect on a log scale, both quantities are monotonic there
+    def bisect(function, level, rising):
+        low, high = math.log(low_hz), math.log(high_hz)
+        for _ in range(200):
+            middle = (low + high) / 2
+            if (function(math.exp(middle)) < level) == rising:
+                low = middle
+            else:
+                high = middle
+        return math.exp((low + high) / 2)
+
+    crossover = bisect(magnitude, 1.0, rising=False)
+    angle = math.degrees(cmath.phase(servo_loop_gain(crossover, parameters, fast)))
+    if angle > 0:
+        angle -= 360
+    corner = bisect(highpass, 0.5 ** 0.5, rising=True)
+    return crossover, 180 + angle, corner
 
 
 def model_gain(text):
@@ -244,7 +343,7 @@ def run_model(parameters):
 
     print("model bench: running the model", file=sys.stderr, flush=True)
     run = subprocess.run(
-        [os.path.join(folder, "pemca_channel_tb"), *plusargs, "+verilator+quiet"],
+        [os.path.join(folder, "pemca_channel_tb"), *plusargs, f"+fast_ms={TONE_FAST_MS:g}", "+verilator+quiet"],
         cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
     )
     with open(os.path.join(folder, "run.log"), "w") as log:
@@ -264,6 +363,8 @@ def main():
         body[control:control] = wire_loads(CHANNEL, renames)
     folder = run_deck("params", body)
     parameters = network_parameters(read_ac(folder))
+    parameters["vos_servo_uv"] = servo_offset(os.path.join(folder, "model_servo_op"), parameters["servo_a0"]) * 1e6
+    servo_fu = parameters.pop("servo_fu_hz")
 
     # dead time
     folder = run_deck("deadtime", deck_body(os.path.join(BENCHES, "deadtime.sp")))
@@ -273,7 +374,7 @@ def main():
 
     # noise and nominal residual offset
     folder = run_deck("noise", deck_body(os.path.join(BENCHES, "noise.sp")))
-    vn, _ = noise_post.measure(os.path.join(folder, "noise.txt"))
+    vn = noise_post.total(folder)[0]
     folder = run_deck("offset", deck_body(os.path.join(BENCHES, "offset.sp"), nominal=True))
     table = read_table(os.path.join(folder, "offset.txt"), ["time", "vout"])
     vos = offset_post.input_offset(table["time"], table["vout"])
@@ -285,6 +386,11 @@ def main():
     transistor = tone_post.tone_gain(table["time"], table["vin"], table["vout"])
 
     model = run_model(parameters)
+
+    # fine servo loop from the same block figures
+    figures = {**parameters, "servo_fu_hz": servo_fu}
+    _, margin, corner = servo_loop(figures, fast=False)
+    crossover_fast, margin_fast, _ = servo_loop(figures, fast=True)
 
     # the model's figures, then its parameters for the record
     report("gain_db", model)
@@ -308,6 +414,19 @@ def main():
     report("r2_mohm", parameters["r2_ohm"] / 1e6)
     report("c2_pf", parameters["c2_f"] * 1e12)
     report("dead_ns", parameters["dead_ns"])
+    report("servo_pm_deg", margin)
+    report("servo_pm_fast_deg", margin_fast)
+    report("servo_corner_hz", corner)
+    report("servo_crossover_fast_hz", crossover_fast)
+    report("cdac_ff", parameters["cdac_f"] * 1e15)
+    report("dac_step_mv", parameters["cdac_f"] / parameters["cin_f"] * 700)
+    report("cdsl_ff", parameters["cdsl_f"] * 1e15)
+    report("rint_gohm", parameters["rint_ohm"] / 1e9)
+    report("rint_fast_mohm", parameters["rint_fast_ohm"] / 1e6)
+    report("cint_pf", parameters["cint_f"] * 1e12)
+    report("servo_a0_db", 20 * math.log10(parameters["servo_a0"]))
+    report("servo_fu_khz", servo_fu / 1e3)
+    report("vos_servo_uv", parameters["vos_servo_uv"])
     stop = os.times()
     cpu = (stop.children_user + stop.children_system + stop.user + stop.system) - (
         start.children_user + start.children_system + start.user + start.system)

@@ -5,7 +5,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from noise_post import measure  # noqa: E402
+from noise_post import measure, servo_density, servo_ratio  # noqa: E402
 from wrdata import MeasureError, main_guard, read_columns, report, run_dir  # noqa: E402
 
 # Instance paths of each group, the electrodes by their bench names
@@ -15,6 +15,7 @@ GROUPS = {
     "pseudo_resistors": [("xdut", "xcnet")],
     "electrodes": [("rep",), ("ren2",)],
     "filter": [("xdut", "xlpf")],
+    "servo": [("xdut", "xdac"), ("xdut", "xdsl"), ("xdut", "xchds")],
 }
 REST = "rest"
 REQUIRED = ("ota", "switches", "pseudo_resistors", "filter")
@@ -117,11 +118,16 @@ def main():
     total = fold(folder, "total", frequency, [value ** 2 for value in table["inoise_spectrum"]])
     folded = {group: fold(folder, group, frequency, power) for group, power in budget(table).items()}
 
-    # check that the groups add up as powers
+    # add the integrator's own noise, read at baseband and referred through Cdsl/Cin
+    baseband = servo_density(os.path.join(folder, "servo_noise.txt"), servo_ratio(os.path.join(folder, "servo_ratio.txt")))
+
+    # check that the folded groups add up as powers
     share = sum(value ** 2 for value in folded.values()) / total ** 2
     for group, value in folded.items():
         report(f"vn_{group}_nv", value * 1e9)
-    report("vn_in_nv", total * 1e9)
+    report("vn_servo_baseband_nv", baseband * 1e9)
+    report("vn_chopped_nv", total * 1e9)
+    report("vn_in_nv", math.hypot(total, baseband) * 1e9)
     report("budget_sum_pct", share * 100)
     if abs(share - 1) > SUM_TOLERANCE:
         raise MeasureError(f"groups add up to {share * 100:.2f} % of the total power")

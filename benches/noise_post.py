@@ -80,10 +80,49 @@ def measure(path):
     return math.sqrt(folded_power), math.sqrt(plain_power)
 
 
+def servo_ratio(path):
+    """Return Cdsl/Cin from the held-node run at the chopper frequency."""
+    table = read_table(path, ["cin_f", "cdsl_f"], min_rows=1)
+    cin, cdsl = table["cin_f"][0], table["cdsl_f"][0]
+    if cin <= 0 or cdsl <= 0:
+        raise MeasureError(f"{path}: capacitances {cin:g} F and {cdsl:g} F must be positive")
+    return cdsl / cin
+
+
+def servo_density(path, ratio):
+    """Return the integrator's output density over the band, referred to the input by Cdsl/Cin, in V/rtHz.
+
+    The integrator works at baseband, so its density is read at the baseband frequency itself and is
+    not folded.
+    """
+    table = read_table(path, ["frequency", "vd"])
+    frequency = table["frequency"]
+    density = Density(frequency, table["vd"], path)
+    low, high = BAND_HZ
+    if frequency[0] > low * (1 + 1e-9) or frequency[-1] < high * (1 - 1e-9):
+        raise MeasureError(f"{path}: table spans {frequency[0]:g} to {frequency[-1]:g} Hz, the band is {low:g} to {high:g} Hz")
+    points, weights = band_grid()
+    return ratio * math.sqrt(sum(weight * density(point) for point, weight in zip(points, weights)))
+
+
+def total(folder):
+    """Return the chopped channel's folded density, the servo's and their power sum, in V/rtHz."""
+    chopped, plain = measure(os.path.join(folder, "noise.txt"))
+    servo = servo_density(os.path.join(folder, "servo_noise.txt"), servo_ratio(os.path.join(folder, "servo_ratio.txt")))
+    return math.sqrt(chopped ** 2 + servo ** 2), chopped, servo, plain
+
+
 def main():
-    vn_folded, vn_plain = measure(os.path.join(run_dir(), "noise.txt"))
-    report("vn_in_nv", vn_folded * 1e9)
+    folder = run_dir()
+    vn_total, vn_chopped, vn_servo, vn_plain = total(folder)
+    point = read_table(os.path.join(folder, "noise_op.txt"), ["servo_vd_mv", "servo_cm_mv"], min_rows=1)
+    report("vn_in_nv", vn_total * 1e9)
+    report("vn_chopped_nv", vn_chopped * 1e9)
+    report("vn_servo_nv", vn_servo * 1e9)
     report("vn_base_nv", vn_plain * 1e9)
+    report("servo_ratio", servo_ratio(os.path.join(folder, "servo_ratio.txt")))
+    report("servo_vd_mv", point["servo_vd_mv"][0])
+    report("servo_cm_mv", point["servo_cm_mv"][0])
 
 
 if __name__ == "__main__":

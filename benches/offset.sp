@@ -20,20 +20,31 @@ Rclk clksrc clk 1k
 Rep cmsrc inp 10k
 Ren2 cmsrc inn 10k
 
+* servo at code zero, FAST high for the first 3 ms
+Vfast fastsrc 0 pwl(0 {vdd} 3m {vdd} 3.001m 0)
+Rfast fastsrc fast 10k
+
 * channel and ADC load
-Xdut vdd 0 en clk ibias vcm inp inn outp outn pemca_channel
+Xdut vdd 0 en clk ibias vcm inp inn outp outn fast 0 0 0 0 0 0 pemca_channel
 Cadcp outp 0 2p
 Cadcn outn 0 2p
 
+* The integrator has no DC path of its own. A 10 Mohm bench conductance across each C_int gives the
+* operating point a state with every loop of the integrator closed, and is gone from 1 us on.
+Bholdp xdut.sp xdut.xdsl.vgp i={v(xdut.sp, xdut.xdsl.vgp)*(time < 1u ? 100n : 0)}
+Bholdn xdut.sn xdut.xdsl.vgn i={v(xdut.sn, xdut.xdsl.vgn)*(time < 1u ? 100n : 0)}
+
 .control
-save v(outp) v(outn)
+save v(outp) v(outn) v(xdut.sp) v(xdut.sn)
 tran 1u 7m 0 2u
 
 * write the output record
 let vout = v(outp) - v(outn)
+let vd = v(xdut.sp) - v(xdut.sn)
+let vdcm = (v(xdut.sp) + v(xdut.sn))/2
 set wr_singlescale
 set wr_vecnames
-wrdata offset.txt vout
+wrdata offset.txt vout vd vdcm
 .endc
 
 .end

@@ -4,7 +4,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from wrdata import MeasureError, main_guard, read_table, report, run_dir, window_mean  # noqa: E402
+from wrdata import MeasureError, main_guard, read_table, report, report_integrator, run_dir, window_mean  # noqa: E402
 
 GAIN = 100.0
 CHOP_HZ = 5000.0
@@ -23,10 +23,11 @@ def input_offset(time, vout, start=START_S, periods=PERIODS, chop_hz=CHOP_HZ, ga
 def main():
     path = os.path.join(run_dir(), "offset.txt")
     print(f"offset_post: reading {path}", file=sys.stderr)
-    table = read_table(path, ["time", "vout"])
+    table = read_table(path, ["time", "vout", "vd", "vdcm"])
     offset = input_offset(table["time"], table["vout"])
     report("vos_signed_uv", offset * 1e6)
     report("vos_uv", abs(offset) * 1e6)
+    report_integrator(table["time"], table["vd"], table["vdcm"])
 
 
 if __name__ == "__main__":

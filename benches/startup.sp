@@ -4,7 +4,8 @@
 
 * start_mv below zero starts the inputs that far from VCM at full supply
 * en_toggle = 1 pulls EN low from 0.5 to 1.5 ms
-.param start_mv=0 en_toggle=0
+* fast_ms above zero holds FAST high that long, zero keeps it low as the row is judged
+.param start_mv=0 en_toggle=0 fast_ms=0
 .param vstart={start_mv < 0 ? vdd : 0}
 
 * supply ramp, enable and references
@@ -25,28 +26,41 @@ Rclk clksrc clk 1k
 Rep cmsrc inp 10k
 Ren2 cmsrc inn 10k
 
+* servo at code zero
+Vfast fastsrc 0 pwl(0 {fast_ms > 0 ? vdd : 0} {max(fast_ms, 1)*1m} {fast_ms > 0 ? vdd : 0} {max(fast_ms, 1)*1m + 1u} 0)
+Rfast fastsrc fast 10k
+
 * channel and ADC load
-Xdut vdd 0 en clk ibias vcm inp inn outp outn pemca_channel
+Xdut vdd 0 en clk ibias vcm inp inn outp outn fast 0 0 0 0 0 0 pemca_channel
 Cadcp outp 0 2p
 Cadcn outn 0 2p
 
 .ic v(xdut.gp)={0.7 + start_mv/1000} v(xdut.gn)={0.7 + start_mv/1000}
+
+* integrator held at VCM by a 1 Tohm bench resistor across each C_int for the reference operating point only
+RholdP xdut.sp xdut.xdsl.vgp 1T
+RholdN xdut.sn xdut.xdsl.vgn 1T
 
 .control
 * reference from the operating point at full supply, phase 1
 op
 let vicm_op = (v(xdut.gp) + v(xdut.gn))/2
 let vpr_op = v(xdut.vpr)
-print vicm_op vpr_op
+let servo_vd_op_mv = 1000*(v(xdut.sp) - v(xdut.sn))
+print vicm_op vpr_op servo_vd_op_mv
 set wr_singlescale
 set wr_vecnames
 wrdata startup_op.txt vicm_op
 
-* supply ramp with the clock running
-save v(xdut.gp) v(xdut.gn)
+* supply ramp with the clock running, without the bench's integrator hold
+alter rholdp resistance = 1e30
+alter rholdn resistance = 1e30
+save v(xdut.gp) v(xdut.gn) v(xdut.sp) v(xdut.sn)
 tran 2u 80m 0 5u
 let vicm = (v(xdut.gp) + v(xdut.gn))/2
-wrdata startup.txt vicm
+let vd = v(xdut.sp) - v(xdut.sn)
+let vdcm = (v(xdut.sp) + v(xdut.sn))/2
+wrdata startup.txt vicm vd vdcm
 .endc
 
 .end

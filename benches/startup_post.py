@@ -5,7 +5,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from wrdata import MeasureError, main_guard, read_table, report, run_dir, window_mean  # noqa: E402
+from wrdata import MeasureError, main_guard, read_table, report, report_integrator, run_dir, window_mean  # noqa: E402
 
 RUN_END_S = 80e-3
 JUDGED_FROM_S = 50e-3
@@ -58,6 +58,8 @@ def main():
     folder = run_dir()
     error = measure(os.path.join(folder, "startup.txt"), os.path.join(folder, "startup_op.txt"))
     report("vicm_err_mv", error * 1e3)
+    servo = read_table(os.path.join(folder, "startup.txt"), ["time", "vd", "vdcm"])
+    report_integrator(servo["time"], servo["vd"], servo["vdcm"])
 
 
 if __name__ == "__main__":

@@ -5,7 +5,8 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from wrdata import MeasureError, integrate, main_guard, read_table, report, run_dir, window_mean  # noqa: E402
+from wrdata import (MeasureError, integrate, main_guard, read_table, report, report_integrator,  # noqa: E402
+                    run_dir, window_mean)
 
 TONE_HZ = 100.0
 CHOP_HZ = 5000.0
@@ -75,11 +76,12 @@ def ripple(time, vout, frequency=TONE_HZ, window=WINDOW_S):
 def main():
     path = os.path.join(run_dir(), "tone.txt")
     print(f"tone_post: reading {path}", file=sys.stderr)
-    table = read_table(path, ["time", "vin", "vout", "idd"])
+    table = read_table(path, ["time", "vin", "vout", "idd", "vd", "vdcm"])
     time = table["time"]
     report("gain_db", tone_gain(time, table["vin"], table["vout"]))
     report("idd_ua", mean_current(time, table["idd"]) * 1e6)
     report("ripple_mv", ripple(time, table["vout"]) * 1e3)
+    report_integrator(time, table["vd"], table["vdcm"])
 
 
 if __name__ == "__main__":

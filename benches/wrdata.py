@@ -88,6 +88,22 @@ def window_mean(time, values, start, stop):
     return integrate(time, values, start, stop) / (stop - start)
 
 
+def integrator_state(time, vd, vdcm, period=200e-6):
+    """Mean differential and common-mode output of the servo integrator over the last chopper period."""
+    stop = time[-1]
+    start = stop - period
+    if start < time[0]:
+        raise MeasureError(f"record of {stop - time[0]:.4g} s is shorter than one chopper period")
+    return window_mean(time, vd, start, stop), window_mean(time, vdcm, start, stop)
+
+
+def report_integrator(time, vd, vdcm):
+    """Print the servo integrator's output, so that a railed integrator is seen in every record."""
+    differential, common = integrator_state(time, vd, vdcm)
+    report("servo_vd_mv", differential * 1e3)
+    report("servo_cm_mv", common * 1e3)
+
+
 def report(name, value):
     """Print one figure in the form that signoff reads."""
     print(f"{name} = {value:.6g}")

@@ -7,7 +7,8 @@ none) and the testbench run that covers it. Rows 1 to 8 come from the first revi
 to 11 from a second reading of the plan and the specification, rows 12 to 14 from a review of the built
 channel, row 15 from the review of the plan's drawn core, row 16 from the channel's start-up over
 mismatch, rows 17 to 19 from the second review round of the plan's model, rows 20 to 22 from the
-datasheet's runs and the noise stretch attempts, and row 23 from a CI run.
+datasheet's runs and the noise stretch attempts, row 23 from a CI run, rows 24 to 28 from the third review
+round of the plan's servo loop, and rows 29 to 32 from the servo's runs.
 
 .. list-table::
    :header-rows: 1
@@ -49,8 +50,10 @@ datasheet's runs and the noise stretch attempts, and row 23 from a CI run.
        100 mV below VCM at ss_cold was 5.0 mV from the operating point at 50 ms. Since Cin was doubled
        for the noise stretch goal, the same start is about 21 mV from it at 50 ms and about 3.6 mV at
        80 ms, and the testbench gives no value because it is still moving. A larger I0 was tried and
-       not kept, because it costs gain at large inputs (``doc/design_notes.md``). The supply ramp, which
-       the specification's row judges, leaves 1.9 to 3.7 mV, and an enable toggle 2.0 mV.
+       not kept, because it costs gain at large inputs (``doc/design_notes.md``). The servo's FAST pin was
+       first built to raise I0 of Rb and Rf 30 times for this case, but it took the fine loop's control of
+       the output at +300 mV (row 30), so FAST acts on R_int alone and this case stays open. The supply
+       ramp, which the specification's row judges, leaves 1.9 to 3.7 mV, and an enable toggle 2.0 mV.
      - The start-up testbench at every corner (row ``startup_cm``), and ``make startup-cases``, which
        records the start below VCM and the enable toggle in ``doc/records/``.
    * - 5
@@ -152,9 +155,10 @@ datasheet's runs and the noise stretch attempts, and row 23 from a CI run.
        mode 12.97 mV from its operating point against 10 mV.
      - medium
      - None yet. A power-on preset that pulls VPR low for the first milliseconds would reset the
-       strings, but it is a new block. With the OTA output common mode centred (folding sinks made of
-       the IBIAS diode's fingers), the ten samples ended 2.39 to 2.48 mV from their operating points, and
-       with the design of the noise stretch goal 1.83 to 3.39 mV.
+       strings, but it is a new block. FAST does not reach Rb and Rf (row 30), so it does not mend this
+       case. With the OTA output common mode centred (folding sinks made of the IBIAS diode's fingers),
+       the ten samples ended 2.39 to 2.48 mV from their operating points, and with the design of the
+       noise stretch goal 1.83 to 3.39 mV. The mismatch record was not rerun with the servo in place.
      - ``make mismatch-records`` (``doc/records/mismatch/startup_mm_ss_cold.txt``), and the start-up
        testbench at every corner in CI (row ``startup_cm``).
    * - 17
@@ -219,3 +223,78 @@ datasheet's runs and the noise stretch attempts, and row 23 from a CI run.
      - The Makefile exports PDK_ROOT (``/opt/pdk`` unless set), so Magic sees the same kit as the rest
        of the build.
      - ``.ci/run`` on a clean clone with an environment of PATH and an empty home alone.
+   * - 24
+     - A Gm-C fine loop cannot hold its own output: every chopper edge draws Cdsl times the integrator
+       output from it, 4 nA at 1 V, while a 38 pS transconductor gives a few pA, so C_int discharges in
+       2.4 ms once FAST is released (third review round, finding 12).
+     - high
+     - ``pemca_dsl`` is an active-RC integrator whose two-stage amplifier drives the third quad. 9 pF on
+       each output keeps the charge shared on each edge from saturating the pair. At a held 1 V the output
+       drifts 0.13 to 0.37 mV over 1.8 ms with the quad switching and FAST high, and the summing nodes
+       sit 53 to 82 uV off, under 1 uV at the channel input.
+     - ``signoff sim benches/records.toml dsl`` at every corner, and the rows ``servo_gain`` and
+       ``servo_output_dc`` at every corner and both offsets.
+   * - 25
+     - An unchopped pA current divider in the signal path acts as an input offset of the integrator, 25 to
+       31 uV at the channel input for the worst of ten samples (finding 13).
+     - high
+     - No current divider carries the signal. The plan's chopper at the amplifier's summing nodes was
+       measured and not built: its charge injection gave -44 to +40 fA over 10 samples at tt, up to 1.1 mV
+       of output DC through R_int. The amplifier's NMOS pair of 768 um2 a side keeps its offset at most
+       0.73 mV over 10 samples at tt, ss_cold and ff_hot, which reaches the channel input divided by 100.
+     - The row ``offset`` (10 samples at every corner) with the servo in place and the code at zero.
+   * - 26
+     - With the clock held, Rf and not Cfb closes the OTA at baseband, so Tian's method finds no crossover
+       of the fine loop (finding 14).
+     - medium
+     - The margin and the high-pass corner come from the block figures that the model testbench measures
+       at each corner: Cdsl, the chopped Cfb with the droop of Rf, R_int with FAST low and high, C_int, the
+       integrator amplifier's gain and bandwidth, and the filter.
+     - The rows ``servo_margin``, ``servo_margin_fast`` and ``servo_corner``, and ``tests/test_model_bench.py``.
+   * - 27
+     - The noise estimate folds the output density at 5 kHz and its odd harmonics, and misses the fine
+       loop's own noise, which sits at baseband (finding 17).
+     - high
+     - The noise testbench runs a second ``.noise`` of the integrator alone at 0.5 to 150 Hz, refers it
+       through Cdsl/Cin measured by a held-node AC run, and adds it as power. The budget gets a servo group.
+     - The row ``noise``, and the datasheet's noise budget.
+   * - 28
+     - The integrator has no DC path, so an operating point leaves it at a rail, and a railed integrator
+       gives the offset, loop and noise figures of the wrong circuit (finding 18).
+     - medium
+     - Every ``.op``, ``.ac`` and ``.noise`` holds each C_int with a 1 Tohm bench resistor (1 Gohm for the
+       FAST-high block run), and every transient with a 100 Mohm bench conductance that is gone from 1 us on
+       (row 31). Every testbench prints the integrator's output, differential and common mode
+       (``servo_vd_mv``, ``servo_cm_mv``).
+     - The printed integrator output of every testbench in the whole sign-off.
+   * - 29
+     - DAC units whose far plates jump at once put up to 12.5 pC on GP and GN on each edge, while the same
+       charge from the electrodes still flows through 10 kohm into Cin. The OTA output saturated on every
+       edge, and at +300 mV the gain fell to 27.9 dB.
+     - high
+     - Each far-plate group and the fine units reach their units through res_high_po with R C = 460 ns,
+       the electrodes' time constant into Cin. Electrode impedances far from 10 kohm bring part of the
+       spike back.
+     - The row ``servo_gain`` at every corner and both offsets.
+   * - 30
+     - FAST that also raised the current of Rb and Rf 30 times made the feedback high-pass droop within each
+       half period, and at +300 mV the fine loop lost control of the output (35.4 dB, output DC 290 mV).
+     - high
+     - FAST acts on R_int alone. Rows 4 and 16 stay open.
+     - The rows ``servo_gain`` and ``fast_settle``.
+   * - 31
+     - Integrator outputs that start low drag both summing nodes down through C_int and turn the NMOS pair
+       off, and the integrator stays latched, with the fine loop dead.
+     - high
+     - A weak detector on the sensed output common mode pulls both driver gates down below about 0.5 V.
+       Outputs released from 0.7 V recover in 0.3 ms, and a supply ramp with FAST low does not latch.
+     - The start-up testbench at every corner, which ramps the supply with FAST low and prints the
+       integrator's common mode (``servo_cm_mv``).
+   * - 32
+     - At +/-300 mV the fine loop is still ramping when FAST is released, and the output then moves by
+       about 130 mV, 1.3 mV at the input against 20 uV.
+     - high
+     - None yet. Three attempts are recorded in ``doc/design_notes.md``, and the row stands in
+       ``signoff/pending`` with its best figure.
+     - The row ``servo_output_dc`` at every corner and both offsets.
+

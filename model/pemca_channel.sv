@@ -2,17 +2,22 @@
 `timescale 1ns/1ps
 
 module pemca_channel (
-  input  logic en,
-  input  logic clk,
-  input  real  vcm,
-  input  real  inp,
-  input  real  inn,
-  output real  outp,
-  output real  outn
+  input  logic       en,
+  input  logic       clk,
+  input  logic       fast,
+  input  logic       csign,
+  input  logic [4:0] code,
+  input  real        vcm,
+  input  real        inp,
+  input  real        inn,
+  output real        outp,
+  output real        outn
 );
 
   localparam real PI = 3.14159265358979323846;
-  localparam int SIZE = 6;            // vc, vg, vod, v1, v2 and the input vs
+  localparam int SIZE = 8;            // vc, vg, vod, v1, v2, vd and the inputs vs and vos_servo
+  localparam int STATES = 6;
+  localparam real DAC_STEPS = 31.0;
   localparam int TAYLOR_TERMS = 18;
   localparam int SCRATCH = 3;         // transition slot of an odd interval
   localparam real MAX_STEP_NS = 40.0;
@@ -20,17 +25,25 @@ module pemca_channel (
   // parameters, per side of the half-circuit
   real a0, fu, cin, cfb, cg, cc, rb, rf, ron, relec;
   real r1, c1, r2, c2, cload, dead_ns, vn, vos;
+  real cdac, cdsl, rint, rint_fast, cint, servo_a0, vos_servo, rb_fast, rf_fast;
   real step_ns;
+  real cgate, charge_det;
   longint unsigned seed;
 
   // states, differential
-  real vc, vg, vod, v1, v2;
+  real vc, vg, vod, v1, v2, vd;
 
   // inputs held over the running interval
   real vin;
   real vs;
   logic en_held;
+  logic fast_held;
+  real vcm_held;
   int m;
+
+  // far-plate drive that the states already hold
+  real dac_drive;
+  int fine_sign;
   realtime last;
   logic ready = 1'b0;
   int edge_count;
@@ -109,8 +122,21 @@ module pemca_channel (
     dead_ns = non_negative("dead_ns");
     vn = non_negative("vn_nv") * 1e-9;
     vos = required("vos_uv") * 1e-6;
+    cdac = non_negative("cdac_f");
+    cdsl = non_negative("cdsl_f");
+    rint = positive("rint_ohm");
+    rint_fast = positive("rint_fast_ohm");
+    cint = positive("cint_f");
+    servo_a0 = positive("servo_a0");
+    vos_servo = required("vos_servo_uv") * 1e-6;
+    rb_fast = positive("rb_fast_ohm");
+    rf_fast = positive("rf_fast_ohm");
     if (relec + ron <= 0.0)
       $fatal(1, "pemca_channel: +relec_ohm= plus +ron_ohm= must be positive");
+
+    // capacitance of the OTA input node, and the determinant of the vc and vg charges
+    cgate = cin + cfb + cg + DAC_STEPS * cdac + cdsl;
+    charge_det = (cin + cc) * cgate - cin * cin;
 
     // optional step and seed
     step_ns = 20.0;
@@ -165,34 +191,40 @@ module pemca_channel (
     return (value < 0.0) ? -value : value;
   endfunction
 
-  // Fill system with A and b of x' = A x + b vs for chopper sign m.
+  // Fill system with A and B of x' = A x + B (vs, vos_servo) for chopper sign m.
   task automatic build_system(input int sign);
     real rs = relec + ron;
-    real ctot = cin + cfb + cg;
-    real det = (cin + cc) * ctot - cin * cin;
+    real rb_now = fast_held ? rb_fast : rb;
+    real rf_now = fast_held ? rf_fast : rf;
+    real rint_now = fast_held ? rint_fast : rint;
     real w = 2.0 * PI * fu / a0;
+    real k = 1.0 / (rint_now * cint * (1.0 + 1.0 / servo_a0));
     real chopper [SIZE];
     real gate [SIZE];
     real ota [SIZE];
+    real servo [SIZE];
 
-    // right-hand sides of the three coupled nodes
+    // right-hand sides of the coupled nodes
     chopper = '{default: 0.0};
     if (sign != 0) begin
       chopper[0] = -1.0 / rs;
-      chopper[5] = sign / rs;
+      chopper[6] = sign / rs;
     end
-    gate = '{0.0, -(1.0 / rf + 1.0 / rb), -1.0 / rf, 0.0, 0.0, 0.0};
-    ota = '{0.0, w * a0, -w, 0.0, 0.0, 0.0};
+    gate = '{0.0, -(1.0 / rf_now + 1.0 / rb_now), -1.0 / rf_now, 0.0, 0.0, 0.0, 0.0, 0.0};
+    ota = '{0.0, w * a0, -w, 0.0, 0.0, 0.0, 0.0, 0.0};
+    servo = '{0.0, 0.0, 0.0, 0.0, -k, -k / servo_a0, 0.0, k};
 
-    // solve the capacitance matrix of vc and vg, with vod' known
+    // solve the capacitance matrix of vc and vg, with vod' and the fine plate's slope known
     for (int column = 0; column < SIZE; column++) begin
-      real gate_rest = gate[column] - cfb * ota[column];
-      system[0][column] = (ctot * chopper[column] + cin * gate_rest) / det;
-      system[1][column] = (cin * chopper[column] + (cin + cc) * gate_rest) / det;
+      real gate_rest = gate[column] - cfb * ota[column] + cdsl * sign * servo[column];
+      system[0][column] = (cgate * chopper[column] + cin * gate_rest) / charge_det;
+      system[1][column] = (cin * chopper[column] + (cin + cc) * gate_rest) / charge_det;
       system[2][column] = ota[column];
       system[3][column] = 0.0;
       system[4][column] = 0.0;
-      system[5][column] = 0.0;
+      system[5][column] = servo[column];
+      system[6][column] = 0.0;
+      system[7][column] = 0.0;
     end
 
     // output chopper and filter sections
@@ -281,9 +313,10 @@ module pemca_channel (
     vod = 0.0;
     v1 = 0.0;
     v2 = 0.0;
+    vd = 0.0;
   endtask
 
-  // Advance the states to now over the held interval, then sample the inputs for the next one.
+  // Advance the states to now over the held interval.
   task automatic advance();
     realtime now = $realtime;
     real dt = (now - last) * 1e-9;
@@ -292,25 +325,50 @@ module pemca_channel (
       if (en_held) begin
         int slot;
         real state [SIZE];
+        real next [STATES];
         select_transition(dt, slot);
         vs = vin + vos + vn / $sqrt(2.0 * dt) * gaussian();
-        state = '{vc, vg, vod, v1, v2, vs};
-        vc = 0.0;
-        vg = 0.0;
-        vod = 0.0;
-        v1 = 0.0;
-        v2 = 0.0;
-        for (int column = 0; column < SIZE; column++) begin
-          vc += transition[slot][0][column] * state[column];
-          vg += transition[slot][1][column] * state[column];
-          vod += transition[slot][2][column] * state[column];
-          v1 += transition[slot][3][column] * state[column];
-          v2 += transition[slot][4][column] * state[column];
+        state = '{vc, vg, vod, v1, v2, vd, vs, vos_servo};
+        for (int row = 0; row < STATES; row++) begin
+          next[row] = 0.0;
+          for (int column = 0; column < SIZE; column++)
+            next[row] += transition[slot][row][column] * state[column];
         end
+        vc = next[0];
+        vg = next[1];
+        vod = next[2];
+        v1 = next[3];
+        v2 = next[4];
+        vd = next[5];
       end
       last = now;
     end
+  endtask
+
+  // Return n cdac u_dac, the charge that the selected coarse plates drive into vg.
+  function automatic real coarse_drive();
+    return -cdac * real'(code) * (csign ? 1.0 : -1.0) * real'(m) * vcm_held;
+  endfunction
+
+  // Switch the far plates, then sample the pins and inputs for the next interval.
+  // A far plate is an ideal driver, so each change moves vc and vg at once with their charges kept.
+  task automatic sample();
+    real dac_now, charge;
+
     if (!en) clear_states();
+    if (fast != fast_held) cached = '{1'b0, 1'b0, 1'b0};
+    fast_held = fast;
+    vcm_held = vcm;
+
+    // coarse plates at -m s vcm, fine plates at m vd, both at VCM in the dead time
+    dac_now = coarse_drive();
+    charge = (dac_now - dac_drive) + cdsl * (m - fine_sign) * vd;
+    if (en && charge != 0.0) begin
+      vg += charge * (cin + cc) / charge_det;
+      vc += charge * cin / charge_det;
+    end
+    dac_drive = dac_now;
+    fine_sign = m;
 
     vin = inp - inn;
     en_held = en;
@@ -324,6 +382,10 @@ module pemca_channel (
     clear_states();
     taylor_terms = TAYLOR_TERMS;
     m = clk ? 1 : -1;
+    fast_held = fast;
+    vcm_held = vcm;
+    dac_drive = coarse_drive();
+    fine_sign = m;
     edge_count = 0;
     sign_pending = 1'b0;
     last = 0.0;
@@ -345,6 +407,7 @@ module pemca_channel (
       m = next_sign;
       sign_pending = 1'b0;
     end
+    sample();
   end
 
   // Open every chopper switch for the dead time after each clock edge.
@@ -373,7 +436,7 @@ module pemca_channel (
     end
   end
 
-  always @(en) begin
+  always @(en or fast or csign or code) begin
     if (ready) ->request;
   end
 

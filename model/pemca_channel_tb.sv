@@ -9,15 +9,18 @@ module pemca_channel_tb;
 
   logic en = 1'b1;
   logic clk = 1'b1;
+  logic fast = 1'b0;
+  logic csign = 1'b0;
+  logic [4:0] code = 5'd0;
   real vcm = 0.7;
   real inp = 0.7;
   real inn = 0.7;
   real outp, outn;
 
-  pemca_channel dut (.en, .clk, .vcm, .inp, .inn, .outp, .outn);
+  pemca_channel dut (.en, .clk, .fast, .csign, .code, .vcm, .inp, .inn, .outp, .outn);
 
   // settings
-  real tone_mvpp, tone_hz, stop_ms, window_ms, record_us;
+  real tone_mvpp, tone_hz, stop_ms, window_ms, record_us, offset_mv, fast_ms;
   real polarity;
   string record_path = "";
   int record_file = 0;
@@ -54,6 +57,14 @@ module pemca_channel_tb;
     real slope = (right_value - left_value) / (right_s - left_s);
     if (high_s <= low_s) return 0.0;
     return 0.5 * (2.0 * left_value + slope * (low_s - left_s + high_s - left_s)) * (high_s - low_s);
+  endfunction
+
+  // Read a setting that must be a whole number from low to high.
+  function automatic int whole(input string name, input int low, input int high);
+    real value = setting(name, 0.0);
+    if (value != $floor(value) || value < low || value > high)
+      $fatal(1, "pemca_channel_tb: +%s=%g must be a whole number from %0d to %0d", name, value, low, high);
+    return int'(value);
   endfunction
 
   task automatic accumulate(input real now_s, input real vin, input real vout);
@@ -93,6 +104,7 @@ module pemca_channel_tb;
       $fdisplay(STDERR, "pemca_channel_tb: no tone, so no gain is given");
     end
     $display("vout_mean_uv = %.9g", out_sum / span_s * 1e6);
+    $display("vd_mv = %.9g", dut.vd * 1e3);
   endtask
 
   // Read the settings and open the record.
@@ -103,8 +115,14 @@ module pemca_channel_tb;
     window_ms = setting("window_ms", 20.0);
     record_us = setting("record_us", 10.0);
     polarity = (setting("swap_inputs", 0.0) != 0.0) ? -1.0 : 1.0;
+    offset_mv = setting("offset_mv", 0.0);
+    fast_ms = setting("fast_ms", 0.0);
+    csign = 1'(whole("csign", 0, 1));
+    code = 5'(whole("code", 0, 31));
     if (tone_hz <= 0.0 || stop_ms <= 0.0 || window_ms <= 0.0 || record_us <= 0.0)
       $fatal(1, "pemca_channel_tb: +tone_hz=, +stop_ms=, +window_ms= and +record_us= must be positive");
+    if (fast_ms < 0.0)
+      $fatal(1, "pemca_channel_tb: +fast_ms=%g must not be negative", fast_ms);
     if (window_ms > stop_ms)
       $fatal(1, "pemca_channel_tb: window of %g ms is longer than the run of %g ms", window_ms, stop_ms);
     omega = 2.0 * PI * tone_hz;
@@ -118,6 +136,17 @@ module pemca_channel_tb;
     end
     $fdisplay(STDERR, "pemca_channel_tb: %g mVpp at %g Hz, %g ms, gain over the last %g ms",
               tone_mvpp, tone_hz, stop_ms, window_ms);
+    $fdisplay(STDERR, "pemca_channel_tb: %g mV of electrode offset, code %s%0d, FAST for %g ms",
+              offset_mv, csign ? "+" : "-", code, fast_ms);
+
+    // hold FAST high from time 0
+    if (fast_ms > 0.0) begin
+      fast = 1'b1;
+      // verilator lint_off ZERODLY
+      #(fast_ms * 1e6);
+      // verilator lint_on ZERODLY
+      fast = 1'b0;
+    end
   end
 
   // Drive the 5 kHz clock, phase 1 first.
@@ -132,7 +161,9 @@ module pemca_channel_tb;
     automatic real vin = tone(now_s);
     automatic real vout = outp - outn;
 
+    // The offset is DC, so only the tone enters the Fourier sums.
     accumulate(now_s, vin, vout);
+    vin += 1e-3 * offset_mv;
     if (record_file != 0 && now_s >= next_record_s - 1e-12) begin
       $fdisplay(record_file, "%.9e %.9e %.9e", now_s, vin, vout);
       // place each row on the grid itself, so that rounding does not build up over a long record

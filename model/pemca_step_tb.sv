@@ -8,12 +8,15 @@ module pemca_step_tb;
   // Hold the clock in phase 1, so nothing is chopped.
   logic en = 1'b1;
   logic clk = 1'b1;
+  logic fast = 1'b0;
+  logic csign = 1'b0;
+  logic [4:0] code = 5'd0;
   real vcm = 0.7;
   real inp = 0.7;
   real inn = 0.7;
   real outp, outn;
 
-  pemca_channel dut (.en, .clk, .vcm, .inp, .inn, .outp, .outn);
+  pemca_channel dut (.en, .clk, .fast, .csign, .code, .vcm, .inp, .inn, .outp, .outn);
 
   real step_mv, step_at_us, stop_us;
   string record_path;

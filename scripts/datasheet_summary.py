@@ -7,7 +7,7 @@ import os
 import sys
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
-GROUPS = ("ota", "switches", "pseudo_resistors", "electrodes", "filter", "rest")
+GROUPS = ("ota", "switches", "pseudo_resistors", "electrodes", "filter", "servo", "servo_baseband", "rest")
 RANGE_CORNERS = ("tt", "ss_cold")
 AMPLITUDES_MVPP = (1, 5, 10)
 OFFSETS_MV = (0.5, 1, 2, 3, 5, 10)

@@ -135,7 +135,8 @@ def test_range_table_of_known_records(tmp_path):
 
 def test_noise_table_runs_the_crosscheck(tmp_path):
     budget = {"vn_ota_nv": 3.0, "vn_switches_nv": 0.0, "vn_pseudo_resistors_nv": 0.0,
-              "vn_electrodes_nv": 4.0, "vn_filter_nv": 0.0, "vn_rest_nv": 0.0, "vn_in_nv": 5.0}
+              "vn_electrodes_nv": 4.0, "vn_filter_nv": 0.0, "vn_servo_nv": 0.0, "vn_servo_baseband_nv": 0.0,
+              "vn_rest_nv": 0.0, "vn_in_nv": 5.0}
     for corner in CORNERS:
         write_record(tmp_path, f"noise_budget_{corner}", "noise_budget", budget)
     write_record(tmp_path, "noise_quiet_tt", "noise_budget", {**budget, "vn_electrodes_nv": 0.0, "vn_in_nv": 3.0})

@@ -62,8 +62,8 @@ def write_case(folder, differential, common, tail=(250.0, 34.0), control=(700.0,
                     row += [value.real, value.imag]
             handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
     with open(os.path.join(folder, "loop_op.txt"), "w") as handle:
-        handle.write("vdd tail_vsd_mv tail_ua vocm_mv ctlp_ua ctln_ua\n")
-        handle.write(f"1.62 {tail[0]:.6e} {tail[1]:.6e} {control[0]:.6e} {control[1]:.6e} {control[2]:.6e}\n")
+        handle.write("vdd tail_vsd_mv tail_ua vocm_mv ctlp_ua ctln_ua servo_vd_mv servo_cm_mv\n")
+        handle.write(f"1.62 {tail[0]:.6e} {tail[1]:.6e} {control[0]:.6e} {control[1]:.6e} {control[2]:.6e} 1.5 700\n")
 
 
 def run(folder):
@@ -154,9 +154,17 @@ def test_worst_crossing_is_taken_in_both_orders(first, second):
     assert crossing == pytest.approx(10.0 if first < second else 1e5, rel=1e-3)
 
 
+def copy_recorded_op(folder):
+    """Copy the recorded operating point, which predates the servo, with the integrator's columns added."""
+    with open(os.path.join(CASES, "loop_tt", "loop_op.txt")) as handle:
+        header, values = handle.read().splitlines()[:2]
+    with open(os.path.join(folder, "loop_op.txt"), "w") as handle:
+        handle.write(f"{header} servo_vd_mv servo_cm_mv\n{values} 1.2 700\n")
+
+
 def test_recorded_run_reads_back(tmp_path):
-    for name in ("loop_ac.txt", "loop_op.txt"):
-        shutil.copy(os.path.join(CASES, "loop_tt", name), tmp_path)
+    shutil.copy(os.path.join(CASES, "loop_tt", "loop_ac.txt"), tmp_path)
+    copy_recorded_op(tmp_path)
     status, figures, _ = run(tmp_path)
     assert status == 0
     assert figures["pm_diff_deg"] == pytest.approx(127.2, abs=0.5)
@@ -164,10 +172,18 @@ def test_recorded_run_reads_back(tmp_path):
     assert figures["tail_ua"] == pytest.approx(34.23, abs=0.01)
     assert figures["vocm_mv"] == pytest.approx(702.4, abs=0.1)
     assert figures["cmfb_lo_ua"] == pytest.approx(1.681, abs=0.001)
+    assert figures["servo_vd_mv"] == pytest.approx(1.2, abs=1e-9)
+
+
+def test_operating_point_without_the_integrator_fails(tmp_path):
+    shutil.copy(os.path.join(CASES, "loop_tt", "loop_ac.txt"), tmp_path)
+    shutil.copy(os.path.join(CASES, "loop_tt", "loop_op.txt"), tmp_path)
+    status, figures, error = run(tmp_path)
+    assert status != 0 and "servo_vd_mv" in error
 
 
 def test_missing_file_fails(tmp_path):
-    shutil.copy(os.path.join(CASES, "loop_tt", "loop_op.txt"), tmp_path)
+    copy_recorded_op(tmp_path)
     status, figures, error = run(tmp_path)
     assert status != 0
     assert "no such file" in error
@@ -175,7 +191,7 @@ def test_missing_file_fails(tmp_path):
 
 
 def test_garbled_file_fails(tmp_path):
-    shutil.copy(os.path.join(CASES, "loop_tt", "loop_op.txt"), tmp_path)
+    copy_recorded_op(tmp_path)
     with open(os.path.join(CASES, "loop_tt", "loop_ac.txt")) as handle:
         lines = handle.readlines()
     lines[40] = lines[40].replace("e", "x", 3)

@@ -110,12 +110,24 @@ def synthetic_points(values):
         omega = 2 * math.pi * frequency
         drive = model_bench.DRIVE_V
         y11, y21, y22 = ladder_admittances(values["r1"], values["c1"], values["r2"], values["c2"], frequency)
+        servo_units = model_bench.DAC_STEPS * values["cdac"] + values["cdsl"]
+
+        # integrator driven differentially by 2 drive, with a single-pole amplifier
+        amplifier = values["sa0"] / (1 + 1j * frequency * values["sa0"] / values["sfu"])
+        ideal = 1 / (1j * omega * values["rint"] * values["cint"])
+        vd = -2 * drive * ideal / (1 + (1 + ideal) / amplifier)
         points[name] = {
             "cpa": -drive * (1 / values["ron"] + 1j * omega * (values["cin"] + values["cc"])),
             "gpa": drive * 1j * omega * values["cin"],
             "gpb": drive * (1j * omega * values["cfb"] + 1 / values["rf"]),
-            "gpc": -drive * (1j * omega * (values["cin"] + values["cfb"] + values["cg"])
+            "gpc": -drive * (1j * omega * (values["cin"] + values["cfb"] + values["cg"] + servo_units)
                              + 1 / values["rb"] + 1 / values["rf"]),
+            "gph": drive * 1j * omega * model_bench.DAC_STEPS * values["cdac"],
+            "gpi": drive * 1j * omega * values["cdsl"],
+            "osp": -drive / values["rint"],
+            "otp": -drive / values["rint_fast"],
+            "svd": vd,
+            "svx": -vd / amplifier,
             "dcp": drive / values["ron"],
             "ote": values["a0"] / (1 + 1j * frequency * values["a0"] / values["fu"]),
             "fip": -drive * y11,
@@ -126,7 +138,9 @@ def synthetic_points(values):
 
 
 KNOWN = {"cin": 20.8e-12, "cfb": 0.202e-12, "cc": 0.27e-12, "cg": 6.4e-12, "rb": 3.9e8, "rf": 4.6e9,
-         "ron": 250.0, "a0": 1.06e4, "fu": 5.3e7, "r1": 1.0e6, "c1": 41e-12, "r2": 1.0e6, "c2": 41e-12}
+         "ron": 250.0, "a0": 1.06e4, "fu": 5.3e7, "r1": 1.0e6, "c1": 41e-12, "r2": 1.0e6, "c2": 41e-12,
+         "cdac": 0.62e-12, "cdsl": 0.41e-12, "rint": 2.6e10, "rint_fast": 2.9e7, "cint": 21.9e-12,
+         "sa0": 3.2e4, "sfu": 4.1e5}
 
 
 def test_network_parameters_known_answer(tmp_path):
@@ -137,6 +151,25 @@ def test_network_parameters_known_answer(tmp_path):
              "ron": "ron_ohm", "a0": "a0", "fu": "fu_hz", "r1": "r1_ohm", "c1": "c1_f", "r2": "r2_ohm", "c2": "c2_f"}
     for short, name in names.items():
         assert found[name] == pytest.approx(KNOWN[short], rel=1e-6), name
+    servo = {"cdac": "cdac_f", "cdsl": "cdsl_f", "rint": "rint_ohm", "rint_fast": "rint_fast_ohm",
+             "sa0": "servo_a0", "sfu": "servo_fu_hz", "rb": "rb_fast_ohm", "rf": "rf_fast_ohm"}
+    for short, name in servo.items():
+        assert found[name] == pytest.approx(KNOWN[short], rel=1e-6), name
+
+    # the amplifier's finite gain reads as a small error of C_int
+    assert found["cint_f"] == pytest.approx(KNOWN["cint"], rel=1e-3)
+
+
+def test_servo_offset_adds_the_finite_gain_term(tmp_path):
+    print("integrator offset from its held operating point")
+    path = tmp_path / "model_servo_op"
+    path.write_text("svd_op svx_op\n0.02 -3e-6\n")
+    assert model_bench.servo_offset(str(path), 1e4) == pytest.approx(-1e-6, rel=1e-9)
+    path.write_text("svd_op svx_op\n-0.02 3e-6\n")
+    assert model_bench.servo_offset(str(path), 1e4) == pytest.approx(1e-6, rel=1e-9)
+    path.write_text("svd_op\n0.02\n")
+    with pytest.raises(MeasureError, match="missing column"):
+        model_bench.servo_offset(str(path), 1e4)
 
 
 def test_network_parameters_sees_a_doubled_feedback_capacitor(tmp_path):
@@ -197,3 +230,67 @@ def test_wire_loads_moves_and_misses(tmp_path):
     assert model_bench.wire_loads(str(channel), {"CP": "cpa"}) == ["Cwcp_cpa cpa 0 45f"]
     with pytest.raises(MeasureError):
         model_bench.wire_loads(str(channel), {"CP": "cpa", "DP": "dpe"})
+
+
+# Fine servo loop from block figures
+
+def servo_parameters(**changes):
+    parameters = dict(rint_ohm=26e9, rint_fast_ohm=26e6, rf_ohm=1e15, rf_fast_ohm=1e15, cint_f=20e-12,
+                      cfb_f=0.4e-12, cdsl_f=0.4e-12, r1_ohm=1.0, c1_f=1e-18, r2_ohm=1.0, c2_f=1e-18,
+                      cload_f=0.0, servo_a0=1e9, servo_fu_hz=1e12)
+    parameters.update(changes)
+    return parameters
+
+
+def test_droop_known_answer():
+    # tau equal to the half period keeps 2 tanh(1/2) = 0.924 of the square wave
+    assert model_bench.droop(250e6, 0.4e-12) == pytest.approx(2 * math.tanh(0.5), rel=1e-9)
+    assert model_bench.droop(1e15, 0.4e-12) == pytest.approx(1.0, abs=1e-6)
+
+
+def test_servo_ideal_integrator_corner_and_margin():
+    crossover, margin, corner = model_bench.servo_loop(servo_parameters(), fast=False)
+    expected = 1 / (2 * math.pi * 26e9 * 20e-12)
+    assert crossover == pytest.approx(expected, rel=1e-3)
+    assert corner == pytest.approx(expected, rel=1e-3)
+    assert margin == pytest.approx(90.0, abs=0.1)
+
+
+def test_servo_corner_follows_rint_and_cdsl():
+    base = model_bench.servo_loop(servo_parameters(), fast=False)[2]
+    assert model_bench.servo_loop(servo_parameters(rint_ohm=52e9), fast=False)[2] == pytest.approx(base / 2, rel=1e-3)
+    assert model_bench.servo_loop(servo_parameters(cdsl_f=0.8e-12), fast=False)[2] == pytest.approx(2 * base, rel=1e-3)
+
+
+def test_servo_fast_uses_its_own_rint():
+    slow = model_bench.servo_loop(servo_parameters(), fast=False)[0]
+    fast = model_bench.servo_loop(servo_parameters(), fast=True)[0]
+    assert fast / slow == pytest.approx(1000.0, rel=1e-3)
+
+
+def test_servo_pole_at_the_integrator_corner():
+    # a filter pole at f0 = 1/(2 pi R C) moves the crossover to 0.786 f0, where it lags 38.2 degrees
+    corner = 1 / (2 * math.pi * 26e6 * 20e-12)
+    pole = servo_parameters(r1_ohm=1.0, c1_f=1 / (2 * math.pi * corner))
+    crossover, margin, _ = model_bench.servo_loop(pole, fast=True)
+    ratio = math.sqrt((math.sqrt(5) - 1) / 2)
+    assert crossover == pytest.approx(ratio * corner, rel=1e-3)
+    assert margin == pytest.approx(90.0 - math.degrees(math.atan(ratio)), abs=0.05)
+
+
+def test_servo_droop_of_fast_rf_lowers_the_crossover():
+    stiff = model_bench.servo_loop(servo_parameters(), fast=True)[0]
+    drooped = model_bench.servo_loop(servo_parameters(rf_fast_ohm=250e6), fast=True)[0]
+    assert drooped / stiff == pytest.approx(2 * math.tanh(0.5), rel=1e-3)
+
+
+def test_servo_bad_parameter_fails():
+    with pytest.raises(MeasureError, match="rint"):
+        model_bench.servo_loop(servo_parameters(rint_ohm=-1.0), fast=False)
+    with pytest.raises(MeasureError, match="servo_a0"):
+        model_bench.servo_loop(servo_parameters(servo_a0=float("nan")), fast=False)
+
+
+def test_servo_loop_without_crossover_fails():
+    with pytest.raises(MeasureError, match="does not cross"):
+        model_bench.servo_loop(servo_parameters(cdsl_f=1e-30), fast=False)

@@ -61,6 +61,18 @@ def write_table(folder, devices=DEVICES, total_scale=1.0, start=0.5, stop=1e5, p
             values = [frequency, frequency, total * 1e-9, total * GAIN * 1e-9]
             values += [value * GAIN * 1e-9 for value in spectra.values()]
             handle.write(" ".join(f"{value:.10e}" for value in values) + "\n")
+    write_servo(folder, 1e-15)
+
+
+def write_servo(folder, density, cin=41.6e-12, cdsl=0.416e-12):
+    """Write the integrator's baseband density (V/rtHz, white) and the capacitor ratio."""
+    with open(os.path.join(folder, "servo_noise.txt"), "w") as handle:
+        handle.write("frequency vd\n")
+        for index in range(51):
+            frequency = 0.5 * 400 ** (index / 50)
+            handle.write(f"{frequency:.10e} {density:.10e}\n")
+    with open(os.path.join(folder, "servo_ratio.txt"), "w") as handle:
+        handle.write(f"cin_f cdsl_f\n{cin:.6e} {cdsl:.6e}\n")
 
 
 def run(folder):
@@ -173,3 +185,24 @@ def test_paths_and_groups():
     assert group_of("onoise.m.xdut.xbias.xreplica.msky130_fd_pr__pfet_01v8") == "ota"
     assert group_of("onoise.m.xdut.xchout.x7.msky130_fd_pr__nfet_01v8") == "switches"
     assert group_of("onoise.m.xdut.xclk.x7.msky130_fd_pr__nfet_01v8") == "rest"
+    assert group_of("onoise.m.xdut.xdsl.xinp.msky130_fd_pr__nfet_01v8") == "servo"
+    assert group_of("onoise.m.xdut.xchds.x3.msky130_fd_pr__nfet_01v8") == "servo"
+
+
+def test_servo_baseband_adds_as_power(tmp_path):
+    # 1 uV/rtHz at the integrator output, through 1/100, adds 10 nV/rtHz to the folded total
+    write_table(tmp_path)
+    write_servo(tmp_path, 1e-6)
+    status, figures, message = run(tmp_path)
+    assert status == 0, message
+    folded = math.sqrt(sum(value ** 2 for value in GROUPED.values())) * TRUNCATION
+    assert figures["vn_servo_baseband_nv"] == pytest.approx(10.0, rel=1e-4)
+    assert figures["vn_chopped_nv"] == pytest.approx(folded, rel=1e-4)
+    assert figures["vn_in_nv"] == pytest.approx(math.hypot(folded, 10.0), rel=1e-4)
+
+
+def test_missing_servo_ratio_fails(tmp_path):
+    write_table(tmp_path)
+    os.remove(tmp_path / "servo_ratio.txt")
+    status, figures, message = run(tmp_path)
+    assert status != 0 and "no such file" in message

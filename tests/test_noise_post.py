@@ -14,14 +14,25 @@ CHOPPER_HZ = 5e3
 ODD = range(1, 16, 2)
 
 
-def write_table(folder, density, start=1.0, stop=1e5, per_decade=100):
-    """Write noise.txt as the bench's wrdata does, vn = sqrt(density(f))."""
+def write_table(folder, density, start=1.0, stop=1e5, per_decade=100, name="noise.txt", column="vn"):
+    """Write noise.txt as the bench's wrdata does, vn = sqrt(density(f)), with a silent servo beside it."""
     count = int(round(math.log10(stop / start) * per_decade))
-    with open(os.path.join(folder, "noise.txt"), "w") as handle:
-        handle.write("frequency vn\n")
+    with open(os.path.join(folder, name), "w") as handle:
+        handle.write(f"frequency {column}\n")
         for index in range(count + 1):
             frequency = start * 10 ** (index / per_decade)
             handle.write(f"{frequency:.10e} {math.sqrt(density(frequency)):.10e}\n")
+    if name == "noise.txt":
+        write_servo(folder, lambda frequency: 1e-30)
+
+
+def write_servo(folder, density, ratio=(41.6e-12, 0.416e-12), start=0.5, stop=200.0):
+    """Write the integrator's baseband density, the capacitor ratio and the operating point."""
+    write_table(folder, density, start, stop, 50, "servo_noise.txt", "vd")
+    with open(os.path.join(folder, "servo_ratio.txt"), "w") as handle:
+        handle.write(f"cin_f cdsl_f\n{ratio[0]:.6e} {ratio[1]:.6e}\n")
+    with open(os.path.join(folder, "noise_op.txt"), "w") as handle:
+        handle.write("servo_vd_mv servo_cm_mv\n0.5 700\n")
 
 
 def run(folder):
@@ -110,3 +121,48 @@ def test_zero_density_fails(tmp_path):
     status, figures, message = run(tmp_path)
     assert status != 0 and not figures
     assert "not positive" in message
+
+
+def test_servo_density_is_referred_by_the_capacitor_ratio(tmp_path):
+    # 1 uV/rtHz at the integrator output through 1/100 is 10 nV/rtHz, added as power to 30 folded
+    write_table(tmp_path, lambda frequency: (30e-9) ** 2)
+    write_servo(tmp_path, lambda frequency: (1e-6) ** 2)
+    status, figures, _ = run(tmp_path)
+    folded = 30 * math.sqrt(sum(8 / (n * math.pi) ** 2 for n in ODD))
+    assert status == 0
+    assert figures["servo_ratio"] == pytest.approx(0.01, rel=1e-6)
+    assert figures["vn_servo_nv"] == pytest.approx(10.0, rel=1e-4)
+    assert figures["vn_chopped_nv"] == pytest.approx(folded, rel=1e-4)
+    assert figures["vn_in_nv"] == pytest.approx(math.hypot(folded, 10.0), rel=1e-4)
+    assert figures["servo_vd_mv"] == pytest.approx(0.5)
+
+
+def test_servo_density_is_read_at_baseband_not_folded(tmp_path):
+    # 1/f power from 0.5 to 150 Hz averages to ln(300)/149.5 of its value at 1 Hz
+    write_table(tmp_path, lambda frequency: (30e-9) ** 2)
+    write_servo(tmp_path, lambda frequency: (2e-6) ** 2 / frequency, ratio=(41.6e-12, 0.832e-12))
+    status, figures, _ = run(tmp_path)
+    expected = 2e-6 * 0.02 * math.sqrt(math.log(300) / 149.5) * 1e9
+    assert status == 0
+    assert figures["vn_servo_nv"] == pytest.approx(expected, rel=2e-3)
+
+
+def test_servo_table_short_of_the_band_fails(tmp_path):
+    write_table(tmp_path, lambda frequency: (30e-9) ** 2)
+    write_table(tmp_path, lambda frequency: 1e-12, 1.0, 200.0, 50, "servo_noise.txt", "vd")
+    status, figures, error = run(tmp_path)
+    assert status != 0 and not figures and "the band" in error
+
+
+def test_missing_servo_ratio_fails(tmp_path):
+    write_table(tmp_path, lambda frequency: (30e-9) ** 2)
+    os.remove(os.path.join(tmp_path, "servo_ratio.txt"))
+    status, figures, error = run(tmp_path)
+    assert status != 0 and not figures and "no such file" in error
+
+
+def test_negative_servo_capacitance_fails(tmp_path):
+    write_table(tmp_path, lambda frequency: (30e-9) ** 2)
+    write_servo(tmp_path, lambda frequency: 1e-12, ratio=(41.6e-12, -0.4e-12))
+    status, figures, error = run(tmp_path)
+    assert status != 0 and not figures and "positive" in error

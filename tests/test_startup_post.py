@@ -18,10 +18,10 @@ def write_record(folder, shape, stop=80e-3, vicm_op=VICM_OP):
     """Write startup.txt with vicm = vicm_op + shape(t) and startup_op.txt with vicm_op."""
     count = int(round(stop / STEP_S))
     with open(os.path.join(folder, "startup.txt"), "w") as handle:
-        handle.write("time vicm\n")
+        handle.write("time vicm vd vdcm\n")
         for index in range(count + 1):
             time = index * STEP_S
-            handle.write(f"{time:.9e} {vicm_op + shape(time):.9e}\n")
+            handle.write(f"{time:.9e} {vicm_op + shape(time):.9e} 0.1 0.7\n")
     with open(os.path.join(folder, "startup_op.txt"), "w") as handle:
         handle.write(f"vicm_op\n{vicm_op:.9e}\n")
 

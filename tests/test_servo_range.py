@@ -1,4 +1,4 @@
-"""Tests of the tone range bench's gain, input common mode and output level."""
+"""Tests of the servo bench's gain, input common mode, output level and integrator output."""
 
 import math
 import os
@@ -7,7 +7,7 @@ import shutil
 import pytest
 
 from post_runner import run_post
-from tone_range_post import tail_mean
+from servo_post import tail_mean
 from wrdata import MeasureError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -27,9 +27,9 @@ def record(gain=100.0, vicm=0.7, vout_dc=0.0, stop=25e-3, points=5001):
 
 def write_record(folder, **levels):
     time, vin, vout, common = record(**levels)
-    with open(os.path.join(folder, "range.txt"), "w") as handle:
-        handle.write(" time vin vout vicm\n")
-        for row in zip(time, vin, vout, common):
+    with open(os.path.join(folder, "servo.txt"), "w") as handle:
+        handle.write(" time vin vout vicm vd vdcm\n")
+        for row in zip(time, vin, vout, common, [0.15] * len(time), [0.7] * len(time)):
             handle.write(" ".join(f"{value:.10e}" for value in row) + "\n")
 
 
@@ -59,28 +59,32 @@ def test_tail_mean_of_short_record_fails():
 
 def test_post_prints_known_figures(tmp_path):
     write_record(tmp_path, gain=50.0, vicm=0.712, vout_dc=-0.04)
-    status, figures, message = run_post("tone_range_post.py", tmp_path)
+    status, figures, message = run_post("servo_post.py", tmp_path)
     assert status == 0, message
     assert figures["gain_db"] == pytest.approx(33.98, abs=0.01)
     assert figures["vicm_mv"] == pytest.approx(712.0, abs=0.01)
     assert figures["vout_dc_mv"] == pytest.approx(-40.0, abs=0.01)
+    assert figures["dc_in_signed_uv"] == pytest.approx(-400.0, abs=0.1)
+    assert figures["dc_in_uv"] == pytest.approx(400.0, abs=0.1)
+    assert figures["servo_vd_mv"] == pytest.approx(150.0, abs=1e-6)
+    assert figures["servo_cm_mv"] == pytest.approx(700.0, abs=1e-6)
 
 
 def test_inverted_output_fails(tmp_path):
     write_record(tmp_path, gain=-100.0)
-    status, figures, message = run_post("tone_range_post.py", tmp_path)
+    status, figures, message = run_post("servo_post.py", tmp_path)
     assert status != 0
     assert "inverted" in message
 
 
 def test_missing_record_fails(tmp_path):
-    status, figures, message = run_post("tone_range_post.py", tmp_path)
+    status, figures, message = run_post("servo_post.py", tmp_path)
     assert status != 0 and not figures
     assert "no such file" in message
 
 
 def test_garbled_record_fails(tmp_path):
-    shutil.copy(os.path.join(CASES, "range_garbled.txt"), tmp_path / "range.txt")
-    status, figures, message = run_post("tone_range_post.py", tmp_path)
+    shutil.copy(os.path.join(CASES, "servo_garbled.txt"), tmp_path / "servo.txt")
+    status, figures, message = run_post("servo_post.py", tmp_path)
     assert status != 0 and not figures
-    assert "range.txt:4" in message
+    assert "servo.txt:4" in message

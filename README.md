@@ -113,7 +113,9 @@ ss_cold in `doc/records/`, and `make alpha` runs the alpha-power fit and prints 
 and `make mismatch-records` record the runs that are too long for CI. `make model-bin` builds the model's
 testbenches, `make model-record` runs 10 s of a tone through the model with the parameters that the model
 testbench measures at tt and plots its spectrum, and `make datasheet-records` and `make datasheet-plots`
-make the datasheet's runs and curves. CI (`.ci/run`) runs the tests,
+make the datasheet's runs and curves. `make servo-records` runs the model's long records of the servo
+loop at tt and ss_cold (the response at 0.5 and 150 Hz, and a 300 mV electrode step with and without FAST)
+into `doc/records/servo/` and `doc/servo_step.png`. CI (`.ci/run`) runs the tests,
 draws the core, then runs `signoff run` on every configuration in `signoff/`, and prints
 `signoff/pending`.
 
@@ -128,12 +130,15 @@ draws the core, then runs `signoff run` on every configuration in `signoff/`, an
 | VCM | in | 0.7 V common-mode reference | through 10 kohm, 100 nF to VSS |
 | INP, INN | in | electrode inputs | 10 kohm each, source common mode at VCM |
 | OUTP, OUTN | out | OUTP - OUTN = +100 (INP - INN), low-pass filtered | 2 pF each |
+| FAST | in | static, high after power-up or electrode contact: lowers R_int of the fine servo loop 550 to 720 times | high for the first 3 to 4 ms of a transient, then low |
+| CSIGN | in | static, sign of the coarse DAC code, high for INP above INN | from the offset the testbench applies |
+| C4 to C0 | in | static, magnitude of the coarse DAC code, C4 the MSB, one step of 10.4 mV | from the offset the testbench applies |
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
-| `blocks/` | one SPICE subcircuit a file: `pemca_clkgen`, `pemca_chop`, `pemca_cnet`, `pemca_ota`, `pemca_bias`, `pemca_lpf` and the top `pemca_channel` |
+| `blocks/` | one SPICE subcircuit a file: `pemca_clkgen`, `pemca_chop`, `pemca_cnet`, `pemca_ota`, `pemca_bias`, `pemca_lpf`, the servo's `pemca_dac` and `pemca_dsl`, and the top `pemca_channel` |
 | `layout/` | the Magic script that draws the core, one file a drawn block |
 | `benches/` | the ngspice testbenches, the post scripts that measure their records, and the model testbench that measures the model's parameters |
 | `model/` | the real-number SystemVerilog model of the channel and its Verilator testbenches |

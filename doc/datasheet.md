@@ -9,9 +9,11 @@ the chopper ripple, which the output chopper leaves at 5 kHz and its odd harmoni
 generator of cross-coupled NAND gates, whose dead time is set by long-channel NMOS delay chains, drives both
 choppers from the 5 kHz clock pin.
 
-You supply the chopper clock, a 1 uA bias current and the 0.7 V common-mode reference. The channel passes
-DC from its electrodes to its output (there is no DC servo loop yet), so the electrodes' DC offset must stay
-within the range given under "Input range".
+An electrode offset servo cancels the DC between the electrodes ahead of the OTA: a coarse capacitor DAC in
+steps of 10.4 mV, set by a sign and magnitude code on pins, and a fine integrating loop that holds the
+output's DC near zero. You supply the chopper clock, a 1 uA bias current and the 0.7 V common-mode reference,
+hold FAST high after power-up or electrode contact, and set the code from the output's DC as described under
+"Electrode offset servo".
 
 ## Pins
 
@@ -24,6 +26,9 @@ within the range given under "Input range".
 | VCM | in | 0.7 V common-mode reference for the inputs and the outputs |
 | INP, INN | in | electrode inputs |
 | OUTP, OUTN | out | OUTP - OUTN = +100 (INP - INN), low-pass filtered, for a 2 pF ADC input each |
+| FAST | in | static, high after power-up or electrode contact, speeds up the fine servo loop about 600 times |
+| CSIGN | in | static, sign of the coarse DAC code, high for INP above INN |
+| C4 to C0 | in | static, magnitude of the coarse DAC code, C4 the MSB |
 
 ## Operating conditions
 

@@ -245,3 +245,82 @@ and 0 C, where the OTA output common mode sits near 780 mV, and with large or of
 strings conduct further into their exponential region. The start from below VCM is a recovery from a
 disturbance that the specification does not judge, while the input range is that of normal use, so the
 division by 14 (98 pA) was kept, and the slower recovery stays open in the design review.
+
+## Electrode offset servo
+
+**Chopped integrator amplifier turns charge injection into output DC.** The plan chopped the fine
+loop's amplifier at its summing nodes. A quad from `pemca_chop` between two 20 pF nodes (1 Gohm to
+0.7 V) and two 2 pF nodes, clocked by `pemca_clkgen`, pushed a differential DC current of -44 to
++40 fA (sigma 24 fA) into the 20 pF side over 10 fixed-seed mismatch samples at tt. R_int of 26 Gohm
+turns that into -1.1 to +1.0 mV of channel output DC, against 2 mV for the whole output-DC row. The
+amplifier is therefore not chopped. Its large NMOS pair puts its offset once at the output, which is
+the channel's input offset times 100, and its flicker noise reaches the input divided by Cin/Cdsl of
+101.
+
+**Code of the servo testbench stayed at zero.** `signoff sim ... --at offset_mv=300` appends the
+parameter after the deck, and the code and its bits, derived from `offset_mv` by `.param` lines inside
+the deck, kept the default offset of zero. The first +300 mV run applied the offset with code 0. The
+code is now computed by `.func` at the point of use.
+
+**Coarse DAC charge arrived at once.** With the far plates switched straight onto the DAC units, every
+chopper edge put up to 12.5 pC on GP and GN while the same charge from the electrodes still flowed
+through 10 kohm and the input switch into Cin (about 0.46 us). The OTA output then had to swing
+12.5 pC/0.41 pF, far beyond its rails. It saturated on every edge, the Rf strings pumped the input
+common mode up by 57 mV, and the fine loop lost its gain. At tt with +300 mV the gain was 27.9 dB and
+the output DC -273 mV. The fix gives each far-plate group a res_high_po in series, sized so that R C
+is 460 ns for every group and for the fine units (`scripts/gen_cnet.py --match-ns`). The OTA output
+then swings about 0.56 V on an edge instead of hitting its rails.
+
+**FAST on Rb and Rf disabled the fine loop.** The first FAST also raised the pseudo-resistor current
+of Rb and Rf 29 to 30 times, through 29 switched fingers in `pemca_bias`. With Rf at 160 Mohm the
+feedback high-pass droops within each half period, and at +300 mV the output stayed at -70 mV while
+the integrator ran from 0 to 560 mV, and moved to +290 mV when FAST was released (tt, gain 35.4 dB).
+The same run with FAST acting on R_int alone gave 39.78 dB. FAST now acts on R_int alone, so it no
+longer mends the slow recovery from below VCM or the Rf-string latch after power-up (design review
+rows 4 and 16).
+
+**Integrator latched with its outputs low.** Released from 0.7 V in the operating point, both
+integrator outputs fell to VSS, C_int pulled both summing nodes down with them, and the NMOS input pair
+turned off, so the drivers stayed off. A weak detector on the sensed output common mode now pulls both
+driver gates down while the common mode is below about 0.5 V. From outputs held at 0.7 V the outputs
+recover in 0.3 ms, and from a supply ramp with FAST low they come up without latching.
+
+**Integrator state of the operating point.** The integrator has no DC path, so an operating point leaves it
+wherever the solver puts it. An `.ic` of 0.7 V on both outputs opened its common-mode loop in the operating
+point, which left the driver gates at 0.195 V. The outputs fell at time 0, the pair turned off, and in
+one offset sample the fine loop was still dead when FAST was released, so the sample read 124 uV. A
+10 Tohm resistor across each C_int instead gave the integrator a DC gain of about 2.6e5 in the operating
+point, because FAST is high there and R_int is only about 38 Mohm. The integrator then started far from its
+settled value, and 9 of 10 offset samples at tt missed 20 uV (up to 387 uV). The transient decks now hold
+each C_int with a 100 Mohm bench conductance that is gone from 1 us on, and FAST stays high for 3 ms in
+the offset deck. The worst of 10 samples at tt is then 6.5 uV.
+
+**Output DC after FAST is released at +/-300 mV.** The row asks for at most 20 uV at the input, 2 mV at
+the output. Three attempts were run at tt with `signoff sim signoff/pemca.toml servo --corner tt`:
+
+| Attempt | Change | Output DC, +300 / -300 mV (uV at the input) | Gain (dB) |
+|---|---|---|---|
+| 1 | far plates switched at once, FAST on Rb, Rf and R_int | 2731 at +300 | 27.9 |
+| 2 | far plates matched to 460 ns, FAST on R_int alone, tone from time 0 | 685 / 62 | 39.85 / 39.67 |
+| 3 | as 2, tone from the release of FAST, integrator held in the operating point | 1273 / 1263 | 40.27 / 39.63 |
+
+At +/-300 mV every chopper edge still swings the OTA outputs by about 0.56 V, and the fine loop's gain falls
+while FAST is high. The integrator is still ramping when FAST is released (about 3 mV of integrator output
+in the last 0.7 ms), and the output then moves by about 130 mV, with no matching step of the integrator.
+A run at +300 mV with no tone moved by the same amount, and a run at 5 mV with code 0 did not move at all
+(0.13 mV before and after), so the effect belongs to the large code. The row stays in `signoff/pending`
+with its best figure.
+
+**Integrator amplifier.** Loads were first single 1/40 um PMOS devices, which have no model bin, and then
+1/20 um, whose output conductance turns negative under mismatch (one ss_cold sample reached a wrong operating
+point at 7 uA). They are now two 2/20 um devices in series a side. The first pair gave a worst offset of
+1.17 mV over 10 samples, from 2 % of load mismatch. Doubling the pair and stacking the loads brought it to
+0.73 mV. Each chopper edge of the third quad shares Cdsl's charge with the outputs, and with 2 pF on each
+output the step onto the summing nodes reached 0.77 V and saturated the pair. 9 pF on each output keeps it
+near 40 mV. A replica current of 25 pA left the replica unsaturated at ff_hot (34 mV of VSG), and R_int fell
+to 0.64 of its tt value there. Four replica units at about 92 pA each with 64 string units a side fixed it.
+Eight FAST fingers pulled VPI to VSS at ss_cold, so FAST uses four, and R_int falls 550 to 720 times
+instead of the planned 1000.
+
+**DAC bit 0 slow.** A 0.42 um transmission gate for bit 0 settled in about 70 ns at ss_cold, against about
+20 ns for the other groups, because of the narrow-width threshold shift. Its gate is 0.84 um, as for bit 1.

@@ -1,0 +1,93 @@
+# Electrode offset servo
+
+The channel passes DC with a gain of 100, so a DC offset between the electrodes must be removed ahead of the
+OTA. The input chopper sits ahead of Cin, and an electrode offset Ve therefore reaches GP and GN as a charge
+step of Cin Ve on every chopper edge. The servo cancels that step with an equal and opposite one from MIM
+units on GP and GN whose far plates switch on the same edges. A coarse DAC takes the offset in steps of
+about 10.4 mV, and a fine loop takes the rest and holds the output's DC at the input offset of its own
+amplifier.
+
+```
+ OUTP, OUTN --R_int-->[ integrator, C_int ]-- SP, SN --[third quad]-- FP, FN --R-- 2 units on GP, GN
+ CSIGN, C4..C0, P1, P2 --[pemca_dac]-- DP4..DP0, DN4..DN0 --R-- 3 x 2^k units on GP, GN
+```
+
+## Coarse DAC
+
+`pemca_dac` holds the switches and their logic, and the units sit in the array of `pemca_cnet`, because
+they must match Cin. Bit k has 3 x 2^k units of 10 x 10 um on each of GP and GN, 93 units a side in all.
+For CSIGN high, the far plates of the selected groups on GP sit at VSS in phase 1 and at VCM otherwise,
+and those on GN sit at VSS in phase 2 and at VCM otherwise. CSIGN low swaps the phases. Units whose bit is 0
+hold VCM, and so does every unit in the dead time. One step is 3 x VCM/202 of electrode offset, 10.4 mV at
+every corner, because the units and Cin are the same device.
+
+Each far-plate group reaches its units through a res_high_po whose R C is 460 ns, the time constant with
+which Cin charges from 10 kohm electrodes through the input switch. A group switched straight onto its
+units would put its whole charge on GP while the electrode charge still flows, and the OTA output would
+hit its rails on every edge (see `doc/design_notes.md`). The fine units get the same resistor.
+
+| Device | Size | Reason |
+|---|---|---|
+| units | 3 x 2^k of cap_mim_m3_1 10 x 10 um a side and bit | the same unit as Cin, so one step is an exact count |
+| switch to VSS | NMOS 0.42 um x 2^k / 0.15 um | every group settles with about the same switch time constant |
+| gate to VCM | NMOS and PMOS, as the switch to VSS, 0.84 um for bit 0 | an NMOS alone passes 0.7 V poorly at ss_cold, and a 0.42 um gate settled in 70 ns |
+| phase select | NAND-NAND of CSIGN, its complement, P1 and P2 | every plate returns to VCM while both phases are low |
+| far-plate resistor | res_high_po, w 0.69 um, 98 to 1575 um, 2362 um for the fine units | R C = 460 ns for every group |
+
+## Fine loop
+
+`pemca_dsl` is an active-RC integrator of the filtered output. R_int is a string of 64 current-defined
+pseudo-resistor units a side, the same 6/0.18 um unit as Rb and Rf, whose gates sit at VPI from four
+replica units at VCM fed about 92 pA each. C_int is 13 MIM units of 30 x 30 um a side. A fully
+differential two-stage amplifier, with an NMOS input pair of 96/8 um a side and common-source outputs,
+holds the summing nodes. Its outputs SP and SN drive 2 MIM units on each of GP and GN through a third
+`pemca_chop` quad, so the chopped gain from SP - SN to the output is Cdsl/Cfb, and the high-pass corner of
+the channel is f_HP = (Cdsl/Cfb)/(2 pi R_int C_int), about 0.26 Hz at tt.
+
+The amplifier is not chopped. A quad at its summing nodes turned the charge injection mismatch of its
+switches into -44 to +40 fA over 10 mismatch samples at tt, which R_int makes into up to 1.1 mV of output
+DC. Unchopped, its offset reaches the output once, as the channel's input offset times 100, and its flicker
+noise reaches the input divided by Cin/Cdsl = 101. The 9 pF on each output keeps the charge that each
+chopper edge of the third quad draws from the outputs from pushing the summing nodes out of the pair's
+linear range.
+
+A weak detector on the sensed output common mode pulls both driver gates down while it is below about
+0.5 V. Without it, outputs that start low pull both summing nodes down through C_int, the NMOS pair turns
+off, and the integrator stays latched.
+
+FAST high adds four 25 nA fingers to the replica current, which lowers R_int 550 to 720 times, so the loop
+settles in milliseconds. FAST acts on R_int alone. Rb and Rf keep their current, because with them 30 times
+lower the fine loop lost its control of the output at +300 mV (see `doc/design_notes.md`).
+
+## Ports
+
+| Cell | Ports |
+|---|---|
+| `pemca_dac` | VDD VSS VCM P1 P2 CSIGN C4 C3 C2 C1 C0 DP4 DP3 DP2 DP1 DP0 DN4 DN3 DN2 DN1 DN0 |
+| `pemca_dsl` | VDD VSS VCM VBN FAST OUTP OUTN SP SN |
+| `pemca_cnet` | VDD VSS VCM VPR CP CN GP GN OP ON DP4 DP3 DP2 DP1 DP0 DN4 DN3 DN2 DN1 DN0 FP FN |
+
+VBN is the gate of the 2/20 um IBIAS diode in `pemca_bias`, so the integrator is off while EN is low.
+
+## Block figures
+
+The figures below come from the block testbenches, schematic, one run a corner:
+`signoff sim benches/records.toml dsl --corner CORNER` for the integrator and
+`signoff sim benches/records.toml dac --corner CORNER` for the DAC, which holds GP and GN at 0.7 V and
+integrates the charge into them.
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| R_int, FAST low (Gohm) | 26.0 | 30.1 | 25.8 | 26.5 | 20.0 |
+| R_int, FAST high (Mohm) | 36.3 | 47.3 | 35.9 | 40.2 | 36.3 |
+| C_int (pF) | 23.6 | 26.5 | 26.5 | 20.9 | 20.9 |
+| integrator amplifier A0 (dB) | 89.3 | 88.7 | 89.2 | 89.5 | 90.0 |
+| output swing a side, gain of 60 dB or more (mV) | 635 | 642 | 638 | 632 | 629 |
+| integrator supply (uA) | 3.16 | 3.12 | 3.15 | 3.17 | 3.20 |
+| electrode offset of one DAC step (mV) | 10.395 | 10.395 | 10.395 | 10.396 | 10.395 |
+| residual at +300 mV, code 29 (mV) | -0.949 | -0.877 | -0.877 | -1.016 | -1.015 |
+
+The DAC figures were taken before the far-plate resistors were added. The residual differs from the ideal
+-1.49 mV because the DAC draws about 125 nA from VCM, which drops 1.1 to 1.4 mV across the bench's 10 kohm.
+The integrator amplifier's input offset over 10 mismatch samples is at most 714 uV at tt, 706 uV at
+ss_cold and 730 uV at ff_hot. ss_hot and ff_cold were not run over mismatch.
