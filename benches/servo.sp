@@ -52,6 +52,10 @@ Cadcn outn 0 2p
 Bholdp xdut.sp xdut.xdsl.vgp i={v(xdut.sp, xdut.xdsl.vgp)*(time < 1u ? 100n : 0)}
 Bholdn xdut.sn xdut.xdsl.vgn i={v(xdut.sn, xdut.xdsl.vgn)*(time < 1u ? 100n : 0)}
 
+* Start the solver at the integrator's settled values, without which one mismatch sample at ss_cold found
+* no operating point
+.nodeset v(xdut.sp)=0.7 v(xdut.sn)=0.7 v(xdut.xdsl.vgp)=0.7 v(xdut.xdsl.vgn)=0.7 v(xdut.xdsl.cms)=0.7
+
 .control
 save v(sp) v(sn) v(outp) v(outn) v(xdut.gp) v(xdut.gn) v(xdut.sp) v(xdut.sn)
 tran 1u 30m 0 2u

@@ -7,7 +7,8 @@ closed-loop gain is the ratio of Cin to Cfb, both built from one 10 x 10 um MIM 
 ratio is an exact count of units. You set the count with the generator and commit its output beside it:
 
 ```
-python3 scripts/gen_cnet.py --units 202 --feedback-units 2 > blocks/pemca_cnet.spice
+python3 scripts/gen_cnet.py --units 202 --feedback-units 2 --dac-unit 3 --dac-bits 5 --fine-units 2 --match-ns 460 \
+    > blocks/pemca_cnet.spice
 ```
 
 The top plate (c0) of every unit faces GP or GN, and the bottom plate (c1) faces the driven node (CP, CN,
@@ -21,7 +22,10 @@ noise.
 | Cfb | 2 (a parameter) | cap_mim_m3_1, 10 x 10 um | c0 GP, c1 ON | whole units, so the ratio is a plain count |
 | Rb | 1 | pfet_01v8, W 6 um, L 0.18 um | d GP, g VPR, s and well VCM | same device and bias as the replica in `pemca_bias`, so Rb is Ut/I0 of the replica |
 | Rf | 12 in series | pfet_01v8, W 6 um, L 0.18 um | ON to GP, gates VPR, pairs sharing one well | 12 Rb keeps the DC gain at 13 and the Rf corner at 65 to 125 Hz, far below 5 kHz, and spreads the output swing over twelve units |
-| wiring | 1 | 120 fF on GP, 384 fF on CP | to VSS | top-plate straps and the run to the OTA, and the input array's bottom plates |
+| DAC units | 3 x 2^k for bit k, 93 in all | cap_mim_m3_1, 10 x 10 um | c0 GP, c1 through a resistor to DP<k> | one step of 3 VCM/202 of electrode offset, see `doc/servo.md` |
+| fine units | 2 | cap_mim_m3_1, 10 x 10 um | c0 GP, c1 through a resistor to FP | the fine loop's Cdsl, equal to Cfb |
+| far-plate resistors | 1 a group | res_high_po, w 0.69 um | DP<k> or FP to the units' bottom plates | R C = 460 ns, the electrodes' time constant into Cin |
+| wiring | 1 | 140 fF on GP, 384 fF on CP | to VSS | top-plate straps of all 299 units on GP and the run to the OTA, and the input array's bottom plates |
 
 Rf is a string of twelve unit devices rather than one long device because the unit tracks the replica over
 every corner, and each unit then sees a twelfth of the output swing. The units face outward in pairs from a
