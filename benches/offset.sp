@@ -3,8 +3,8 @@ PEMCA residual offset bench
 .include ../blocks/pemca_channel.spice
 .param mc_mm_switch=1
 
-* supply, enable and references
-Vsup vsup 0 {vdd}
+* supply from 0 V in 100 us, enable and references
+Vsup vsup 0 pwl(0 0 100u {vdd})
 Rsup vsup vdd 1
 Ren vdd en 10k
 Ibias vdd ibias 1u
@@ -20,8 +20,8 @@ Rclk clksrc clk 1k
 Rep cmsrc inp 10k
 Ren2 cmsrc inn 10k
 
-* servo at code zero, FAST high for the first 3 ms
-Vfast fastsrc 0 pwl(0 {vdd} 3m {vdd} 3.001m 0)
+* servo at code zero, FAST high for the first 4 ms
+Vfast fastsrc 0 pwl(0 {vdd} 4m {vdd} 4.001m 0)
 Rfast fastsrc fast 10k
 
 * channel and ADC load
@@ -29,14 +29,8 @@ Xdut vdd 0 en clk ibias vcm inp inn outp outn fast 0 0 0 0 0 0 pemca_channel
 Cadcp outp 0 2p
 Cadcn outn 0 2p
 
-* The integrator has no DC path of its own. A 10 Mohm bench conductance across each C_int gives the
-* operating point a state with every loop of the integrator closed, and is gone from 1 us on.
-Bholdp xdut.sp xdut.xdsl.vgp i={v(xdut.sp, xdut.xdsl.vgp)*(time < 1u ? 100n : 0)}
-Bholdn xdut.sn xdut.xdsl.vgn i={v(xdut.sn, xdut.xdsl.vgn)*(time < 1u ? 100n : 0)}
-
-* Start the solver at the integrator's settled values, without which one mismatch sample at ss_cold found
-* no operating point
-.nodeset v(xdut.sp)=0.7 v(xdut.sn)=0.7 v(xdut.xdsl.vgp)=0.7 v(xdut.xdsl.vgn)=0.7 v(xdut.xdsl.cms)=0.7
+* The run starts from the supply at 0 V, so its operating point is the unpowered channel and the
+* integrator comes up with FAST high, as after power-up.
 
 .control
 save v(outp) v(outn) v(xdut.sp) v(xdut.sn)

@@ -21,55 +21,31 @@ moved to 5 kHz: the OTA's offset, its flicker noise and the chopper ripple.
 
 ## Results
 
-The figures below are simulations of this design by `signoff sim signoff/pemca.toml BENCH --corner CORNER`,
-with the drawn clock generator and both chopper quads extracted from their layouts (`make layout`) and the
-other four blocks simulated from their schematics with estimated wire loads ("extracted core"). CI judges
-the same rows with `signoff run signoff/pemca.toml`, whose report labels a row "on the schematic" whenever
-its testbench holds a block that is not drawn, so only the dead-time rows read as extracted there. Offset is
-the worst of 10 fixed-seed mismatch samples. Noise is a .noise estimate with the clock held in phase 1,
-folded from the chopper frequency and its odd harmonics up to the 15th. The gain, noise, dead time and
-supply current come from the transistor runs inside the model testbench, which are the tone, noise and
-deadtime testbenches' own decks.
+The figures below come from the CI run of the commit named under the table (`signoff run
+signoff/pemca.toml`), with the drawn clock generator and chopper quads extracted from their layouts
+(`make layout`) and the other blocks simulated from their schematics with estimated wire loads ("extracted
+core"). The report labels such a row "on the schematic" whenever its testbench holds a block that is not
+drawn, so only the dead-time rows read as extracted there. Offset is the worst of 10 fixed-seed mismatch
+samples, and the loop margins the worst over the electrode cases. Noise is a .noise estimate with the clock
+held in phase 1, folded from the chopper frequency and its odd harmonics up to the 15th, plus the servo
+integrator's own noise at baseband referred through Cdsl/Cin. Every row runs with the servo in place, at
+code zero except the servo's own rows.
 
-| Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Testbench | Netlist |
-|---|---|---|---|---|---|---|---|---|
-| gain at 100 Hz (dB) | 39.5 to 40.5 | 39.93 | 39.95 | 39.92 | 39.89 | 39.84 | model | extracted core |
-| model against transistors (dB) | 0.3 or less | 0.027 | 0.087 | 0.059 | 0.026 | 0.077 | model | model |
-| input noise, 0.5 to 150 Hz (nV/rtHz) | 40 or less | 24.9 | 24.4 | 26.5 | 24.1 | 26.8 | model | extracted core |
-| residual offset (uV) | 20 or less | 0.05 | 0.33 | 0.53 | 0.015 | 0.022 | offset | extracted core |
-| dead time, phase 1 to 2 (ns) | 3 to 12 | 6.73 | 9.53 | 10.56 | 4.51 | 5.19 | model | extracted core |
-| dead time, phase 2 to 1 (ns) | 3 to 12 | 6.74 | 9.55 | 10.57 | 4.51 | 5.19 | model | extracted core |
-| differential phase margin (deg) | 60 or more | 132.2 | 127.0 | 130.3 | 133.2 | 133.0 | loop | extracted core |
-| same, leads off (deg) | 60 or more | 66.7 | 65.9 | 65.0 | 68.9 | 69.1 | loop | extracted core |
-| common-mode phase margin (deg) | 60 or more | 75.8 | 77.9 | 77.7 | 74.2 | 77.1 | loop | extracted core |
-| input common-mode error after start-up (mV) | 10 or less | 2.67 | 1.94 | 1.91 | 3.68 | 3.60 | startup | extracted core |
-| supply current (uA) | 120 or less, tt | 90.6 | 91.4 | 91.5 | 89.7 | 89.5 | model | extracted core |
+TABLE
 
-Both stretch goals are met at every corner: noise of 30 nV/rtHz or less and residual offset of 5 uV or
-less. The noise goal took three recorded attempts (`doc/design_notes.md`): a tail of 53 uA instead of
-34 uA, Cin and Cfb of 202 and 2 units instead of 101 and 1, and 1.06 pF on each OTA output. To check
-that the offset testbench sees a real input offset, a copy of its tt deck was run once on the schematic,
-before those changes, with a 10 uV differential source added in series with one electrode, and it read back
-10.2 uV of the right sign.
+The electrode offset servo cancels +/-300 mV at tt, ff_cold and ff_hot within the gain row, but its gain
+misses at ss_cold and ss_hot at +300 mV, the output's DC after FAST is released misses its 20 uV at every
+corner, and the settling with FAST high takes 5.2 to 5.6 ms against 5 ms. These rows stand open in
+`signoff/pending`, and `doc/design_notes.md` records the attempts. The stretch goal on noise (30 nV/rtHz)
+is missed at every corner, because the 95 DAC and fine units on each OTA input raise its noise factor, as
+the plan's budget of 33 nV/rtHz at ff_hot foresaw. The stretch goal on offset (5 uV) is missed by some
+samples at every corner. The crossing and mismatch records in `doc/records/` (`make crossings`, `make
+mismatch-records`), the start-up cases (`make startup-cases`) and the datasheet's range records were made
+before the servo was added and have not been rerun with it.
 
-The mismatch rows of the dead time, the loop margins, the OTA output common mode and the CMFB control
-currents run 10 fixed-seed samples at every corner in CI. The crossings of the supply, temperature and
-passive ranges (`make crossings`: ss at 1.98 V and 0 C, ff at 1.62 V and 70 C, ss at 1.62 V and 0 C with
-res and cap low, ff at 1.98 V and 70 C with res and cap high) and the channel's gain at tt and start-up at
-ss_cold over 10 mismatch samples (`make mismatch-records`) run outside CI with the extracted core, and
-their records are in `doc/records/`. Every row is met at the crossings. The narrowest margins there are
-the gain of 39.77 dB at ff with 1.98 V, 70 C and res and cap high, the leads-off margin of 65.8 degrees
-at ss with 1.98 V and 0 C, and the OTA output common mode of 784 mV with 3.08 uA of control current at
-the same crossing. Over mismatch the gain at tt spans 39.83 to 39.97 dB and the start-up error at ss_cold 1.83 to 3.39 mV.
-
-After an enable toggle at ss_cold the input common mode is 2.0 mV from its operating point after 50 ms
-(`make startup-cases`, extracted core, records in `doc/records/`). Started 100 mV below VCM at ss_cold, it
-is still moving 3.3 mV in the last 10 ms of the 80 ms record, so the testbench gives no value. The run's
-waveform, read from its run folder, is about 21 mV away at 50 ms and 3.6 mV at 80 ms. Doubling Cin for the noise stretch goal slowed this
-recovery, and `doc/design_notes.md` records why a larger replica current was not kept.
-
-`doc/datasheet.md` is the channel's datasheet, with its input range, noise budget, area and curves, and
-`doc/model.md` describes the real-number model.
+`doc/datasheet.md` is the channel's datasheet, with the servo's use and figures, its input range, noise
+budget, area and curves, `doc/servo.md` describes the servo's blocks, and `doc/model.md` the real-number
+model.
 
 ## Drawn core
 
@@ -130,7 +106,7 @@ draws the core, then runs `signoff run` on every configuration in `signoff/`, an
 | VCM | in | 0.7 V common-mode reference | through 10 kohm, 100 nF to VSS |
 | INP, INN | in | electrode inputs | 10 kohm each, source common mode at VCM |
 | OUTP, OUTN | out | OUTP - OUTN = +100 (INP - INN), low-pass filtered | 2 pF each |
-| FAST | in | static, high after power-up or electrode contact: lowers R_int of the fine servo loop 550 to 720 times | high for the first 3 to 4 ms of a transient, then low |
+| FAST | in | static, high after power-up or electrode contact: lowers R_int of the fine servo loop 520 to 680 times | high for the first 3 to 4 ms of a transient, then low |
 | CSIGN | in | static, sign of the coarse DAC code, high for INP above INN | from the offset the testbench applies |
 | C4 to C0 | in | static, magnitude of the coarse DAC code, C4 the MSB, one step of 10.4 mV | from the offset the testbench applies |
 

@@ -26,7 +26,7 @@ hold FAST high after power-up or electrode contact, and set the code from the ou
 | VCM | in | 0.7 V common-mode reference for the inputs and the outputs |
 | INP, INN | in | electrode inputs |
 | OUTP, OUTN | out | OUTP - OUTN = +100 (INP - INN), low-pass filtered, for a 2 pF ADC input each |
-| FAST | in | static, high after power-up or electrode contact, speeds up the fine servo loop about 600 times |
+| FAST | in | static, high after power-up or electrode contact, speeds up the fine servo loop 520 to 680 times |
 | CSIGN | in | static, sign of the coarse DAC code, high for INP above INN |
 | C4 to C0 | in | static, magnitude of the coarse DAC code, C4 the MSB |
 
@@ -109,6 +109,10 @@ with other runs sharing the cores.
 
 ## Input range
 
+The records of this section were made before the electrode offset servo was added and have not been rerun
+with it. `make datasheet-records` now runs them with the servo in place and the code computed from the
+offset.
+
 The feedback pseudo-resistor strings conduct exponentially while an output is above its OTA input and pass
 only about I0/12 while it is below, so a large chopped output swing pumps the OTA inputs upward and the
 gain falls. The runs below use the tone testbench with a set amplitude and a DC differential offset at the
@@ -145,6 +149,65 @@ The channel passes DC, so a DC offset between the electrodes appears at the outp
 chopped at the OTA output like the signal. The largest electrode offset that keeps the gain at 100 Hz within
 39.5 to 40.5 dB is 2 mV at tt and 1 mV at ss_cold, on the list of 0.5, 1, 2, 3, 5 and 10 mV. Electrodes on skin can differ by far more than that, so a channel for
 such electrodes needs the DC servo loop that the specification leaves to later work.
+
+## Electrode offset servo
+
+The servo removes the DC between the electrodes ahead of the OTA, so the OTA and its feedback network see
+only the signal. The coarse DAC switches 3 x 2^k MIM units a side for bit k between VCM and VSS on the
+chopper edges, which cancels 3 VCM/202 = 10.4 mV of electrode offset a step at every corner, up to 31 steps
+(322 mV). The fine loop integrates the filtered output and cancels the rest through two MIM units a side,
+so the output's DC settles at the input offset of its amplifier. Its range is the integrator's output swing
+over Cin/Cdsl: 0.63 V a side, 1.26 V differential, or +/-12.5 mV at the electrodes around any code
+(`signoff sim benches/records.toml dsl`, schematic). Block details are in `doc/servo.md`.
+
+### Setting the code
+
+Your controller picks the code from the output's DC, which is 100 times the electrode offset that the code
+leaves. A successive approximation works as follows:
+
+1. After power-up or electrode contact, hold FAST low and set the code to zero.
+2. Set CSIGN from the sign of the output's DC (high for a positive OUTP - OUTN).
+3. For each bit from C4 to C0, set the bit, wait 2 ms, and clear it again if the output's DC has changed
+   sign. Read the DC as the mean over whole chopper periods.
+4. Raise FAST for at least 10 ms, then release it.
+
+An output beyond its swing still has the right sign, so step 3 works from any offset within 322 mV. With
+FAST low the fine loop moves the output's DC by about 2 % in the 10 ms of the search. This sequence
+was worked out from the loop's time constants and has not been simulated as a whole.
+
+### FAST
+
+FAST lowers R_int 520 to 680 times, which takes the fine loop's crossover from 0.20 to 0.39 Hz up to 118 to 191 Hz. It
+does not change Rb or Rf. Releasing FAST while a signal is present freezes the part of the signal that the
+fast loop was tracking as DC at the output, which the slow loop then removes with its time constant of
+about 0.6 s, so release FAST with the electrodes quiet where you can.
+
+The rows of the servo, over the corners, are simulations of the channel with the extracted core in the CI
+run of commit cf1f9eb (`signoff run signoff/pemca.toml`), except the margins and the corner, which come from
+the block figures that the model testbench measures from the schematic of the servo blocks.
+
+| Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Testbench |
+|---|---|---|---|---|---|---|---|
+| gain, +300 mV / -300 mV of electrode offset (dB) | 39.5 to 40.5 | 40.36 / 39.62 | 41.63 / 39.83 | 41.66 / 39.44 | 39.99 / 39.63 | 39.87 / 39.65 | servo |
+| output DC after FAST, at the input, worse offset (uV) | 20 or less | 1272 | 958 | 1426 | 1304 | 1333 | servo |
+| settling to 1 mV after a 300 mV step, FAST high (ms) | 5 or less | 5.4 | no value | 5.6 | 5.2 | 5.6 | settle |
+| high-pass corner, FAST low (Hz) | 0.5 or less | 0.261 | 0.200 | 0.234 | 0.290 | 0.385 | model |
+| fine loop phase margin, FAST low (deg) | 60 or more | 90.0 | 90.0 | 90.0 | 90.0 | 90.0 | model |
+| fine loop phase margin, FAST high (deg) | 60 or more | 82.6 | 83.5 | 81.6 | 84.1 | 83.3 | model |
+| fine loop crossover, FAST high (Hz) | | 167 | 118 | 149 | 173 | 191 | model |
+| integrator's baseband noise, input-referred (nV/rtHz) | | 8.1 | 6.6 | 8.0 | 8.5 | 10.9 | noise |
+
+The gain holds at tt, ff_cold and ff_hot for both offsets and misses at ss_cold and ss_hot at +300 mV, and
+the output's DC after FAST is released misses its 20 uV at every corner. At +/-300 mV every chopper edge
+still swings the OTA outputs by about 0.56 V, the fine loop is still ramping when FAST is released, and the
+output then moves by about 130 mV. At ss_cold the settling record was still moving in its last 2 ms, so it
+gives no value. These rows stand open in `signoff/pending`, and `doc/design_notes.md` records the attempts.
+With code zero and no electrode offset, the servo holds the residual offset at 8.8 uV or less over 10
+mismatch samples at every corner (table above).
+
+`make servo-records` runs the model's long records of the fine loop at tt and ss_cold into
+`doc/records/servo/`: the response at 0.5 and 150 Hz against 100 Hz, and the output after a 300 mV electrode
+step with FAST high for 5 ms and without FAST.
 
 ## Noise budget
 

@@ -293,7 +293,26 @@ one offset sample the fine loop was still dead when FAST was released, so the sa
 point, because FAST is high there and R_int is only about 38 Mohm. The integrator then started far from its
 settled value, and 9 of 10 offset samples at tt missed 20 uV (up to 387 uV). The transient decks now hold
 each C_int with a 100 Mohm bench conductance that is gone from 1 us on, and FAST stays high for 3 ms in
-the offset deck. The worst of 10 samples at tt is then 6.5 uV.
+the offset deck. The worst of 10 samples at tt is then 6.5 uV. A 100 Mohm hold still started the
+integrator 31 mV from its settled value at ff_hot, where FAST settles with about 1.4 ms, and one sample
+read 40.7 uV. The hold is now 10 Mohm. With it, one mismatch sample at ss_cold found no operating point in
+the first CI run (gmin and source stepping and the transient fallback all failed). A `.nodeset` of the
+integrator's outputs, summing nodes and sense node at 0.7 V let that sample converge, but in the next CI run
+the operating point brought the integrator's common mode up at 1.3 V in an offset sample at ss_hot and at
+0.9 V in the -300 mV servo run there, from where it fell and stuck near 0.48 V while FAST was high (38 uV
+and 9.4 dB). The integrator's operating point is not unique. The channel's transients now start from the
+supply at 0 V, ramped in 100 us as in the start-up testbench, with FAST high, so the operating point is
+the unpowered channel and the integrator comes up as it does after power-up. The offset testbench holds
+FAST for 4 ms, because the channel's own power-up transient moves the integrator for the first
+milliseconds. Before that change of FAST time, the worst offset samples were 19.0 uV at ss_cold and
+13.6 uV at ss_hot.
+
+**Integrator's common-mode sense held a wrong DC.** The first sense node sat on two MIM units from each
+output and on strings of anti-parallel diode-connected PMOS devices for DC. Near zero bias the strings pass
+picoamps, so a charge left on the MIM units in the first microseconds stayed for tens of milliseconds. At
+ss_cold one offset sample ran with the integrator's common mode at 0.51 to 0.56 V and read 201 uV, and
+another ended at 0.85 V. A 4 Mohm res_high_po from each output to the sense node, beside the MIM units,
+holds the true average at every frequency. The worst offset sample at ss_cold is then 7.7 uV.
 
 **Output DC after FAST is released at +/-300 mV.** The row asks for at most 20 uV at the input, 2 mV at
 the output. Three attempts were run at tt with `signoff sim signoff/pemca.toml servo --corner tt`:
@@ -319,8 +338,9 @@ point at 7 uA). They are now two 2/20 um devices in series a side. The first pai
 output the step onto the summing nodes reached 0.77 V and saturated the pair. 9 pF on each output keeps it
 near 40 mV. A replica current of 25 pA left the replica unsaturated at ff_hot (34 mV of VSG), and R_int fell
 to 0.64 of its tt value there. Four replica units at about 92 pA each with 64 string units a side fixed it.
-Eight FAST fingers pulled VPI to VSS at ss_cold, so FAST uses four, and R_int falls 550 to 720 times
-instead of the planned 1000.
+Eight FAST fingers pulled VPI to VSS at ss_cold, so FAST uses four, and R_int falls 550 to 720 times in the
+block testbench (520 to 680 in the model testbench, with the final common-mode sense) instead of the
+planned 1000.
 
 **DAC bit 0 slow.** A 0.42 um transmission gate for bit 0 settled in about 70 ns at ss_cold, against about
 20 ns for the other groups, because of the narrow-width threshold shift. Its gate is 0.84 um, as for bit 1.

@@ -51,11 +51,12 @@ noise reaches the input divided by Cin/Cdsl = 101. The 9 pF on each output keeps
 chopper edge of the third quad draws from the outputs from pushing the summing nodes out of the pair's
 linear range.
 
-A weak detector on the sensed output common mode pulls both driver gates down while it is below about
-0.5 V. Without it, outputs that start low pull both summing nodes down through C_int, the NMOS pair turns
+The output common mode is sensed by a 4 Mohm res_high_po and two MIM units from each output, and an NMOS
+pair compares it with VCM and feeds the difference into the input pair's tail. A weak detector on the
+sensed common mode pulls both driver gates down while it is below about 0.5 V. Without it, outputs that start low pull both summing nodes down through C_int, the NMOS pair turns
 off, and the integrator stays latched.
 
-FAST high adds four 25 nA fingers to the replica current, which lowers R_int 550 to 720 times, so the loop
+FAST high adds four 25 nA fingers to the replica current, which lowers R_int 520 to 680 times, so the loop
 settles in milliseconds. FAST acts on R_int alone. Rb and Rf keep their current, because with them 30 times
 lower the fine loop lost its control of the output at +300 mV (see `doc/design_notes.md`).
 
@@ -71,23 +72,32 @@ VBN is the gate of the 2/20 um IBIAS diode in `pemca_bias`, so the integrator is
 
 ## Block figures
 
-The figures below come from the block testbenches, schematic, one run a corner:
-`signoff sim benches/records.toml dsl --corner CORNER` for the integrator and
-`signoff sim benches/records.toml dac --corner CORNER` for the DAC, which holds GP and GN at 0.7 V and
-integrates the charge into them.
+The figures below are the block figures that the model testbench measures at each corner from the
+schematic of the servo blocks, in the CI run of commit cf1f9eb (`signoff run signoff/pemca.toml`, bench
+`model`). R_int comes from the current into the integrator at 1 Hz, C_int from its output, the amplifier's
+gain and unity-gain frequency from a single-pole fit at 1 mHz and 5 kHz, the DAC step from the current of
+all 93 DAC units into a held GP at 5 kHz, and the margins and corner from the loop gain of these figures with
+the filter and the droop of Rf.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
 | R_int, FAST low (Gohm) | 26.0 | 30.1 | 25.8 | 26.5 | 20.0 |
-| R_int, FAST high (Mohm) | 36.3 | 47.3 | 35.9 | 40.2 | 36.3 |
+| R_int, FAST high (Mohm) | 38.2 | 48.5 | 37.8 | 42.5 | 38.2 |
 | C_int (pF) | 23.6 | 26.5 | 26.5 | 20.9 | 20.9 |
-| integrator amplifier A0 (dB) | 89.3 | 88.7 | 89.2 | 89.5 | 90.0 |
-| output swing a side, gain of 60 dB or more (mV) | 635 | 642 | 638 | 632 | 629 |
-| integrator supply (uA) | 3.16 | 3.12 | 3.15 | 3.17 | 3.20 |
-| electrode offset of one DAC step (mV) | 10.395 | 10.395 | 10.395 | 10.396 | 10.395 |
-| residual at +300 mV, code 29 (mV) | -0.949 | -0.877 | -0.877 | -1.016 | -1.015 |
+| integrator amplifier gain (dB) | 76.7 | 77.2 | 77.0 | 76.4 | 76.1 |
+| integrator amplifier unity-gain frequency (kHz) | 90.8 | 84.4 | 70.4 | 114.6 | 94.6 |
+| one DAC step (fF a side) | 618 | 702 | 702 | 540 | 540 |
+| electrode offset of one DAC step (mV) | 10.39 | 10.39 | 10.39 | 10.39 | 10.39 |
+| high-pass corner, FAST low (Hz) | 0.261 | 0.200 | 0.234 | 0.290 | 0.385 |
+| crossover, FAST high (Hz) | 167 | 118 | 149 | 173 | 191 |
+| phase margin, FAST low (deg) | 90.0 | 90.0 | 90.0 | 90.0 | 90.0 |
+| phase margin, FAST high (deg) | 82.6 | 83.5 | 81.6 | 84.1 | 83.3 |
 
-The DAC figures were taken before the far-plate resistors were added. The residual differs from the ideal
--1.49 mV because the DAC draws about 125 nA from VCM, which drops 1.1 to 1.4 mV across the bench's 10 kohm.
-The integrator amplifier's input offset over 10 mismatch samples is at most 714 uV at tt, 706 uV at
-ss_cold and 730 uV at ff_hot. ss_hot and ff_cold were not run over mismatch.
+The integrator testbench alone (`signoff sim benches/records.toml dsl --corner CORNER`, schematic) was run
+before the common-mode sense became resistive. It gave an output swing of 629 to 642 mV a side with at least
+60 dB of gain, 3.1 to 3.2 uA of supply, and an amplifier input offset over 10 mismatch samples of at most
+714 uV at tt, 706 uV at ss_cold and 730 uV at ff_hot (ss_hot and ff_cold not run over mismatch). It has not
+been rerun since. The DAC testbench (`signoff sim benches/records.toml dac --corner CORNER`), run before the
+far-plate resistors were added, left -0.88 to -1.02 mV of electrode offset at +300 mV with code 29 and the
+mirror of it at -300 mV, against the ideal -1.49 mV, because the DAC draws about 125 nA from VCM through the
+bench's 10 kohm.
