@@ -3,8 +3,8 @@ PEMCA residual offset bench
 .include ../blocks/pemca_channel.spice
 .param mc_mm_switch=1
 
-* supply from 0 V in 100 us, enable and references
-Vsup vsup 0 pwl(0 0 100u {vdd})
+* supply, enable and references
+Vsup vsup 0 {vdd}
 Rsup vsup vdd 1
 Ren vdd en 10k
 Ibias vdd ibias 1u
@@ -20,8 +20,8 @@ Rclk clksrc clk 1k
 Rep cmsrc inp 10k
 Ren2 cmsrc inn 10k
 
-* servo at code zero, FAST high for the first 4 ms
-Vfast fastsrc 0 pwl(0 {vdd} 4m {vdd} 4.001m 0)
+* servo at code zero, FAST high for the first 3 ms
+Vfast fastsrc 0 pwl(0 {vdd} 3m {vdd} 3.001m 0)
 Rfast fastsrc fast 10k
 
 * channel and ADC load
@@ -29,8 +29,10 @@ Xdut vdd 0 en clk ibias vcm inp inn outp outn fast 0 0 0 0 0 0 pemca_channel
 Cadcp outp 0 2p
 Cadcn outn 0 2p
 
-* The run starts from the supply at 0 V, so its operating point is the unpowered channel and the
-* integrator comes up with FAST high, as after power-up.
+* The integrator has no DC path of its own. A 10 Mohm bench conductance across each C_int gives the
+* operating point a state with every loop of the integrator closed, and is gone from 1 us on.
+Bholdp xdut.sp xdut.xdsl.vgp i={v(xdut.sp, xdut.xdsl.vgp)*(time < 1u ? 100n : 0)}
+Bholdn xdut.sn xdut.xdsl.vgn i={v(xdut.sn, xdut.xdsl.vgn)*(time < 1u ? 100n : 0)}
 
 .control
 save v(outp) v(outn) v(xdut.sp) v(xdut.sn)

@@ -11,8 +11,8 @@ PEMCA fast settle bench: a 300 mV electrode step with FAST high
 .func dac_code(offset) {min(31, floor(abs(offset)/(3*700/202) + 0.5))}
 .func dac_bit(offset, weight) {floor(dac_code(offset)/weight) - 2*floor(dac_code(offset)/(2*weight))}
 
-* supply from 0 V in 100 us, enable and references
-Vsup vsup 0 pwl(0 0 100u {vdd})
+* supply, enable and references
+Vsup vsup 0 {vdd}
 Rsup vsup vdd 1
 Ren vdd en 10k
 Ibias vdd ibias 1u
@@ -44,8 +44,10 @@ Xdut vdd 0 en clk ibias vcm inp inn outp outn fast csign c4 c3 c2 c1 c0 pemca_ch
 Cadcp outp 0 2p
 Cadcn outn 0 2p
 
-* The run starts from the supply at 0 V, so its operating point is the unpowered channel and the
-* integrator comes up with FAST high, as after power-up.
+* The integrator has no DC path of its own. A 10 Mohm bench conductance across each C_int gives the
+* operating point a state with every loop of the integrator closed, and is gone from 1 us on.
+Bholdp xdut.sp xdut.xdsl.vgp i={v(xdut.sp, xdut.xdsl.vgp)*(time < 1u ? 100n : 0)}
+Bholdn xdut.sn xdut.xdsl.vgn i={v(xdut.sn, xdut.xdsl.vgn)*(time < 1u ? 100n : 0)}
 
 .control
 save v(outp) v(outn) v(xdut.sp) v(xdut.sn)

@@ -211,27 +211,32 @@ step with FAST high for 5 ms and without FAST.
 
 ## Noise budget
 
-The budget splits the folded input-referred estimate across the blocks. It is a .noise estimate around the
-chopper frequency and its folded odd harmonics, with the clock held in phase 1, in nV/rtHz (`make
-datasheet-records`, extracted core). The spectrum of every noisy device is grouped, referred to the input
-with the channel's own gain and folded. The groups add up to the total as powers within 1 %, and a run with
-the electrodes made noiseless (resistors with noisy=0) drops the total by exactly the electrode group.
+The budget splits the input-referred estimate across the blocks, in nV/rtHz. It is a .noise estimate around
+the chopper frequency and its folded odd harmonics, with the clock held in phase 1, plus the servo
+integrator's baseband noise. The spectrum of every noisy device is grouped, referred to the input with the
+channel's own gain and folded, and the folded groups add up to their total as powers within 1 %.
 
 | Group | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| OTA and bias | 15.8 (40 %) | 15.7 (42 %) | 16.3 (38 %) | 15.7 (42 %) | 16.6 (39 %) |
-| chopper switches, both quads | 2.66 (1 %) | 4.97 (4 %) | 5.09 (4 %) | 1.54 (0.4 %) | 2.29 (0.7 %) |
-| pseudo-resistors, Rb and Rf | 6.18 (6 %) | 5.37 (5 %) | 6.35 (6 %) | 6.24 (7 %) | 8.18 (9 %) |
-| electrodes, 2 x 10 kohm | 18.0 (52 %) | 17.1 (50 %) | 19.2 (53 %) | 17.1 (51 %) | 19.2 (51 %) |
-| total | 24.9 | 24.4 | 26.5 | 24.1 | 26.8 |
-| low-pass filter, beside the total | 0.36 | 0.32 | 0.37 | 0.37 | 0.43 |
+| OTA and bias | 22.2 (45 %) | 22.2 (47 %) | 23.0 (42 %) | 22.0 (47 %) | 23.3 (42 %) |
+| chopper switches, input and output quads | 2.66 (0.6 %) | 4.98 (2 %) | 5.09 (2 %) | 1.54 (0.2 %) | 2.29 (0.4 %) |
+| capacitor array: Rb, Rf and the far-plate resistors | 14.4 (19 %) | 14.1 (19 %) | 16.2 (21 %) | 13.0 (17 %) | 15.4 (19 %) |
+| electrodes, 2 x 10 kohm | 18.0 (29 %) | 17.1 (28 %) | 19.2 (29 %) | 17.1 (29 %) | 19.2 (29 %) |
+| low-pass filter | 0.51 (0.0 %) | 0.46 (0.0 %) | 0.52 (0.0 %) | 0.51 (0.0 %) | 0.60 (0.0 %) |
+| servo at the chopper frequency: DAC, integrator, third quad | 1.73 (0.3 %) | 2.36 (0.5 %) | 2.53 (0.5 %) | 1.44 (0.2 %) | 1.80 (0.3 %) |
+| servo integrator at baseband, through Cdsl/Cin | 8.10 (6 %) | 6.57 (4 %) | 7.98 (5 %) | 8.46 (7 %) | 10.9 (9 %) |
+| total | 33.2 | 32.6 | 35.5 | 32.0 | 35.8 |
 
-The shares are of the total noise power. The electrodes of the bench give half of it, so the channel adds
-about as much noise as a third electrode resistor. Within the OTA, the input pair and the folding sinks
-give most of it, in thermal noise and in the sinks' flicker noise at 5 kHz. The switches matter only at
-the slow corners, where the NMOS half of each transmission gate at 0.7 V has about 1 kohm.
+The shares are of the total noise power (`make datasheet-records`, extracted core, records in
+`doc/records/datasheet/`, with the servo in place). The OTA's share grew with the servo, because the 95 DAC
+and fine units on each OTA input raise its noise factor. The far-plate resistors that match the DAC's
+charging to the electrodes' add about 12 nV/rtHz in the array's group: each group's resistor noise reaches GP
+through its own units. The integrator's own noise reaches the input at baseband through Cdsl/Cin, and is read
+from a separate .noise run of the integrator, not folded. A run with the electrodes made noiseless drops the
+total by exactly the electrode group at tt.
 
-The low-pass filter's own noise lies outside the specification's estimate and is shown beside it.
+The low-pass filter's own noise is shown as a group here, although the specification's estimate leaves it
+out.
 
 ## Area
 

@@ -269,7 +269,9 @@ through 10 kohm and the input switch into Cin (about 0.46 us). The OTA output th
 common mode up by 57 mV, and the fine loop lost its gain. At tt with +300 mV the gain was 27.9 dB and
 the output DC -273 mV. The fix gives each far-plate group a res_high_po in series, sized so that R C
 is 460 ns for every group and for the fine units (`scripts/gen_cnet.py --match-ns`). The OTA output
-then swings about 0.56 V on an edge instead of hitting its rails.
+then swings about 0.56 V on an edge instead of hitting its rails. The resistors cost noise, because each one's thermal noise reaches GP
+through its own units: about 12 nV/rtHz at the input, which took the folded part at tt from 29.4 to 32.2 nV/rtHz
+(`signoff sim signoff/pemca.toml noise --corner tt` before and after, and `make datasheet-records`).
 
 **FAST on Rb and Rf disabled the fine loop.** The first FAST also raised the pseudo-resistor current
 of Rb and Rf 29 to 30 times, through 29 switched fingers in `pemca_bias`. With Rf at 160 Mohm the
