@@ -45,7 +45,7 @@ def main():
     # label the plot
     axis.set_xscale("log")
     axis.set_xlim(1e-3, 4)
-    axis.set_ylim(-20, 120)
+    axis.set_yscale("symlog", linthresh=1.0)
     axis.set_xlabel("time (s)")
     axis.set_ylabel("output DC (mV)")
     axis.set_title("300 mV electrode step, code 29, model (make servo-records)", fontsize=9)

@@ -21,7 +21,7 @@ moved to 5 kHz: the OTA's offset, its flicker noise and the chopper ripple.
 
 ## Results
 
-The figures below come from the CI run of the commit named under the table (`signoff run
+The figures below come from a CI run (`.ci/run` on a clean clone) of the commit named under the table (`signoff run
 signoff/pemca.toml`), with the drawn clock generator and chopper quads extracted from their layouts
 (`make layout`) and the other blocks simulated from their schematics with estimated wire loads ("extracted
 core"). The report labels such a row "on the schematic" whenever its testbench holds a block that is not
@@ -31,7 +31,29 @@ held in phase 1, folded from the chopper frequency and its odd harmonics up to t
 integrator's own noise at baseband referred through Cdsl/Cin. Every row runs with the servo in place, at
 code zero except the servo's own rows.
 
-TABLE
+| Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Testbench | Netlist |
+|---|---|---|---|---|---|---|---|---|
+| gain at 100 Hz (dB) | 39.5 to 40.5 | 39.98 | 39.94 | 40.00 | 39.89 | 39.80 | tone | extracted core |
+| model against transistors (dB) | 0.3 or less | 0.103 | 0.120 | 0.169 | 0.006 | 0.092 | model | model and extracted core |
+| input noise, 0.5 to 150 Hz (nV/rtHz) | 40 or less | 33.2 | 32.6 | 35.5 | 32.0 | 35.8 | noise | extracted core |
+| of it, the servo integrator at baseband (nV/rtHz) | | 8.1 | 6.6 | 8.0 | 8.5 | 10.9 | noise | extracted core |
+| residual offset, worst of 10 samples (uV) | 20 or less | 6.56 | 6.85 (9 samples) | 6.55 | 6.74 | 8.83 | offset | extracted core |
+| dead time, phase 1 to 2 (ns) | 3 to 12 | 6.79 | 9.64 | 10.63 | 4.57 | 5.23 | deadtime | extracted core |
+| dead time, phase 2 to 1 (ns) | 3 to 12 | 6.80 | 9.65 | 10.65 | 4.57 | 5.24 | deadtime | extracted core |
+| differential phase margin (deg) | 60 or more | 137.7 | 141.5 | 139.4 | 137.2 | 135.9 | loop | extracted core |
+| same, worst of shorted electrodes and leads off (deg) | 60 or more | | | 87.7 (leads off) | | | loop | extracted core |
+| common-mode phase margin (deg) | 60 or more | 75.6 | 77.6 | 77.6 | 74.0 | 76.9 | loop | extracted core |
+| input common-mode error after start-up (mV) | 10 or less | 3.79 | 3.72 | 3.05 | 5.01 | 3.32 | startup | extracted core |
+| supply current (uA) | 120 or less, tt | 93.8 | 94.6 | 94.7 | 92.9 | 93.0 | tone | extracted core |
+| gain on +300 / -300 mV of electrode offset (dB) | 39.5 to 40.5 | 40.36 / 39.62 | 41.63 / 39.83 | 41.66 / 39.44 | 39.99 / 39.63 | 39.87 / 39.65 | servo | extracted core |
+| output DC after FAST, at the input, worse offset (uV) | 20 or less | 1272 | 958 | 1426 | 1304 | 1333 | servo | extracted core |
+| settling after a 300 mV step, FAST high (ms) | 5 or less | 5.4 | no value | 5.6 | 5.2 | 5.6 | settle | extracted core |
+| fine loop phase margin, FAST low / high (deg) | 60 or more | 90.0 / 82.6 | 90.0 / 83.5 | 90.0 / 81.6 | 90.0 / 84.1 | 90.0 / 83.3 | model | model, block figures of the schematic |
+| fine loop high-pass corner (Hz) | 0.5 or less | 0.261 | 0.200 | 0.234 | 0.290 | 0.385 | model | model, block figures of the schematic |
+
+The commit is cf1f9eb, whose testbenches this tree has. At ss_cold one of the ten offset samples found no
+operating point, so the row stands open in `signoff/pending` although the other 49 samples are within
+8.83 uV. The supply current is judged at tt alone.
 
 The electrode offset servo cancels +/-300 mV at tt, ff_cold and ff_hot within the gain row, but its gain
 misses at ss_cold and ss_hot at +300 mV, the output's DC after FAST is released misses its 20 uV at every

@@ -51,28 +51,32 @@ low.
 Every figure below is a simulation. "Extracted core" means that the drawn clock generator and both chopper
 quads are extracted from their layouts and the other four blocks are simulated from their schematics with
 estimated wire loads. "Model" means the real-number model of `doc/model.md`. Each figure comes from
-`signoff sim signoff/pemca.toml BENCH --corner CORNER` on this design, with the testbench named in the
-table; the offset runs add `--samples 10` and give the worst of ten fixed-seed mismatch samples. The noise is
+the CI run of commit cf1f9eb (`signoff run signoff/pemca.toml` in `.ci/run` on a clean clone), whose
+testbenches this design has, with the testbench named in the table. The offset gives the worst of ten
+fixed-seed mismatch samples, and at ss_cold one sample found no operating point, so that row stands open. The noise is
 a .noise estimate with the clock held in phase 1, folded from 5 kHz and its odd harmonics up to the 15th
 into 0.5 to 150 Hz, because ngspice has no periodic noise analysis. `signoff run signoff/pemca.toml`
 judges the same rows in CI.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Testbench | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| gain at 100 Hz (dB) | 39.5 to 40.5 | 39.93 | 39.95 | 39.92 | 39.89 | 39.84 | model (its transistor tone) | extracted core |
-| model gain at 100 Hz (dB) | 39.5 to 40.5 | 39.90 | 39.86 | 39.86 | 39.91 | 39.91 | model | model |
-| model against transistors (dB) | 0.3 or less | 0.027 | 0.087 | 0.059 | 0.026 | 0.077 | model | model and extracted core |
-| input noise, 0.5 to 150 Hz (nV/rtHz) | 40 or less | 24.9 | 24.4 | 26.5 | 24.1 | 26.8 | model (its noise run) | extracted core |
-| residual offset (uV) | 20 or less | 0.05 | 0.33 | 0.53 | 0.015 | 0.022 | offset | extracted core |
-| dead time, phase 1 to 2 (ns) | 3 to 12 | 6.73 | 9.53 | 10.56 | 4.51 | 5.19 | model (its dead-time run) | extracted core |
-| dead time, phase 2 to 1 (ns) | 3 to 12 | 6.74 | 9.55 | 10.57 | 4.51 | 5.19 | model (its dead-time run) | extracted core |
-| differential phase margin (deg) | 60 or more | 132.2 | 127.0 | 130.3 | 133.2 | 133.0 | loop | extracted core |
-| same, leads off (1 Gohm electrodes) (deg) | 60 or more | 66.7 | 65.9 | 65.0 | 68.9 | 69.1 | loop | extracted core |
-| same, electrodes shorted (1 mohm) (deg) | 60 or more | 101.0 | 103.5 | 102.0 | 103.2 | 103.8 | loop | extracted core |
-| common-mode phase margin (deg) | 60 or more | 75.8 | 77.9 | 77.7 | 74.2 | 77.1 | loop | extracted core |
-| input common-mode error 50 ms after power-up (mV) | 10 or less | 2.67 | 1.94 | 1.91 | 3.68 | 3.60 | startup | extracted core |
-| supply current (uA) | 120 or less, tt | 90.6 | 91.4 | 91.5 | 89.7 | 89.5 | model (its transistor tone) | extracted core |
-| output ripple, peak to peak (mV) |  | 0.43 | 0.46 | 0.39 | 0.47 | 0.45 | model (its transistor tone) | extracted core |
+| gain at 100 Hz (dB) | 39.5 to 40.5 | 39.98 | 39.94 | 40.00 | 39.89 | 39.80 | tone | extracted core |
+| model against transistors (dB) | 0.3 or less | 0.103 | 0.120 | 0.169 | 0.006 | 0.092 | model | model and extracted core |
+| input noise, 0.5 to 150 Hz (nV/rtHz) | 40 or less | 33.2 | 32.6 | 35.5 | 32.0 | 35.8 | noise | extracted core |
+| of it, the servo integrator at baseband (nV/rtHz) | | 8.1 | 6.6 | 8.0 | 8.5 | 10.9 | noise | extracted core |
+| residual offset, worst of 10 samples (uV) | 20 or less | 6.56 | 6.85 (9 samples) | 6.55 | 6.74 | 8.83 | offset | extracted core |
+| dead time, phase 1 to 2 (ns) | 3 to 12 | 6.79 | 9.64 | 10.63 | 4.57 | 5.23 | deadtime | extracted core |
+| dead time, phase 2 to 1 (ns) | 3 to 12 | 6.80 | 9.65 | 10.65 | 4.57 | 5.24 | deadtime | extracted core |
+| differential phase margin (deg) | 60 or more | 137.7 | 141.5 | 139.4 | 137.2 | 135.9 | loop | extracted core |
+| same, worst of shorted electrodes and leads off (deg) | 60 or more | | | 87.7 (leads off) | | | loop | extracted core |
+| common-mode phase margin (deg) | 60 or more | 75.6 | 77.6 | 77.6 | 74.0 | 76.9 | loop | extracted core |
+| input common-mode error after start-up (mV) | 10 or less | 3.79 | 3.72 | 3.05 | 5.01 | 3.32 | startup | extracted core |
+| supply current (uA) | 120 or less, tt | 93.8 | 94.6 | 94.7 | 92.9 | 93.0 | tone | extracted core |
+| gain on +300 / -300 mV of electrode offset (dB) | 39.5 to 40.5 | 40.36 / 39.62 | 41.63 / 39.83 | 41.66 / 39.44 | 39.99 / 39.63 | 39.87 / 39.65 | servo | extracted core |
+| output DC after FAST, at the input, worse offset (uV) | 20 or less | 1272 | 958 | 1426 | 1304 | 1333 | servo | extracted core |
+| settling after a 300 mV step, FAST high (ms) | 5 or less | 5.4 | no value | 5.6 | 5.2 | 5.6 | settle | extracted core |
+| fine loop phase margin, FAST low / high (deg) | 60 or more | 90.0 / 82.6 | 90.0 / 83.5 | 90.0 / 81.6 | 90.0 / 84.1 | 90.0 / 83.3 | model | model, block figures of the schematic |
+| fine loop high-pass corner (Hz) | 0.5 or less | 0.261 | 0.200 | 0.234 | 0.290 | 0.385 | model | model, block figures of the schematic |
 
 The model testbench runs the transistor tone, noise, offset and dead-time testbenches itself at each corner
 (the same decks as the tone, noise, offset and deadtime testbenches, with nominal devices for its offset),
@@ -87,7 +91,12 @@ Verilator, described in `doc/model.md`. It takes the OTA's open-loop gain and un
 capacitors, the pseudo-resistors, the input switch, the low-pass sections, the dead time, the noise density
 and the signed residual offset of the corner as required parameters. The model testbench of sign-off
 measures all of them on the transistors at each corner and runs the model's tone, and it compares the
-model's gain with the transistor tone's, which it never passes to the model.
+model's gain with the transistor tone's, which it never passes to the model. With the servo it also takes
+the DAC step, Cdsl, R_int with FAST low and high, C_int and the integrator amplifier's gain and offset,
+whose figures are in the section on the servo and in `doc/servo.md`. The table below was recorded before
+the servo was added. In the CI run of commit cf1f9eb the same figures agree with it within 0.03 pF for the
+rest of the OTA input node, which now leaves out the 95 DAC and fine units, and to the digits shown for the
+others.
 
 | Parameter | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -206,8 +215,21 @@ With code zero and no electrode offset, the servo holds the residual offset at 8
 mismatch samples at every corner (table above).
 
 `make servo-records` runs the model's long records of the fine loop at tt and ss_cold into
-`doc/records/servo/`: the response at 0.5 and 150 Hz against 100 Hz, and the output after a 300 mV electrode
-step with FAST high for 5 ms and without FAST.
+`doc/records/servo/`, with the parameters that the model testbench measures at the corner (model, from the
+schematic of the servo blocks, run on this design outside CI):
+
+| Figure | tt | ss_cold |
+|---|---|---|
+| gain at 0.5 Hz against 100 Hz (dB) | -1.01 | -0.61 |
+| gain at 150 Hz against 100 Hz (dB) | -0.05 | -0.05 |
+| output DC within 1 mV after a 300 mV step, code 29, FAST high for 5 ms (ms) | 392 | 1709 |
+| the same with FAST low (ms) | 3491 | not settled within 4 s |
+
+![Output DC after a 300 mV electrode step](servo_step.png)
+
+In the model, 5 ms of FAST after a 300 mV step leave 1.5 mV at tt and 7 mV at ss_cold at the output, which
+the slow loop then removes, so hold FAST longer after a large step. The record without FAST at ss_cold was
+still moving 2.1 mV in its last 0.4 s and failed its own check, which the record keeps.
 
 ## Noise budget
 
