@@ -263,10 +263,11 @@ round of the plan's servo loop, and rows 29 to 32 from the servo's runs.
        gives the offset, loop and noise figures of the wrong circuit (finding 18).
      - medium
      - Every ``.op``, ``.ac`` and ``.noise`` holds each C_int with a 1 Tohm bench resistor (1 Gohm for the
-       FAST-high block run). The channel's transients start from the supply at 0 V with FAST high, because
-       operating-point holds and nodesets left the integrator's common mode at 0.9 to 1.3 V in some samples
-       (``doc/design_notes.md``). Every channel testbench prints the integrator's output, differential and
-       common mode (``servo_vd_mv``, ``servo_cm_mv``).
+       FAST-high block run). The channel's transients hold each C_int with a 10 Mohm bench conductance that is
+       gone from 1 us on. In one offset sample at ss_cold the operating point still fails, and nodesets or a
+       start from the unpowered channel left 38.2 and 28.1 uV in one sample each (``doc/design_notes.md``),
+       so the sample stands open in ``signoff/pending``. Every channel testbench prints the integrator's
+       output, differential and common mode (``servo_vd_mv``, ``servo_cm_mv``).
      - The printed integrator output of every testbench in the whole sign-off.
    * - 29
      - DAC units whose far plates jump at once put up to 12.5 pC on GP and GN on each edge, while the same

@@ -302,12 +302,12 @@ the first CI run (gmin and source stepping and the transient fallback all failed
 integrator's outputs, summing nodes and sense node at 0.7 V let that sample converge, but in the next CI run
 the operating point brought the integrator's common mode up at 1.3 V in an offset sample at ss_hot and at
 0.9 V in the -300 mV servo run there, from where it fell and stuck near 0.48 V while FAST was high (38 uV
-and 9.4 dB). The integrator's operating point is not unique. The channel's transients now start from the
-supply at 0 V, ramped in 100 us as in the start-up testbench, with FAST high, so the operating point is
-the unpowered channel and the integrator comes up as it does after power-up. The offset testbench holds
-FAST for 4 ms, because the channel's own power-up transient moves the integrator for the first
-milliseconds. Before that change of FAST time, the worst offset samples were 19.0 uV at ss_cold and
-13.6 uV at ss_hot.
+and 9.4 dB). The integrator's operating point is not unique. Starting the channel's transients from the
+supply at 0 V instead, ramped in 100 us as in the start-up testbench with FAST high, gave 19.0 uV at
+ss_cold and 13.6 uV at ss_hot with FAST held 3 ms, and in the CI run with FAST held 4 ms one sample at
+ff_cold read 28.1 uV, because the channel's own power-up transient still moves the integrator. The
+testbenches therefore keep the 10 Mohm hold without nodesets, which met the row in 49 of 50 samples (at most
+8.83 uV), and the sample at ss_cold without an operating point stands open in `signoff/pending`.
 
 **Integrator's common-mode sense held a wrong DC.** The first sense node sat on two MIM units from each
 output and on strings of anti-parallel diode-connected PMOS devices for DC. Near zero bias the strings pass
