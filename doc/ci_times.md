@@ -12,10 +12,12 @@ faults check alone.
 | the same | fb5f20e | 1368 |
 | the same, with every transient started from the unpowered channel | 3193d49 | 1507 |
 | `signoff run signoff/pemca_core.toml`, whole | fb5f20e | 19 |
-| `signoff run signoff/pemca.toml --only faults` | 1da9b36 | FAULTS |
+| `signoff run signoff/pemca.toml --only faults`, not ended when this table was written | 1da9b36 | over 1560 |
 
 The spec check alone takes about 23 minutes, against 5.4 minutes before the servo. The testbenches of the
 channel run about 2.4 times slower with the servo's blocks in place (the tone at tt took about 150 s of
 wall time against 64 s), the servo testbench adds ten runs of 30 ms and the settle testbench five of 11 ms,
-and the dac_sign_swapped fault reruns the servo testbench ten times. With the faults and the rest, the whole
-of `.ci/run` takes about TOTAL minutes, over the 30 minutes that CI aims at.
+and the dac_sign_swapped fault reruns the servo testbench ten times. The faults check reruns the whole spec as its clean
+reference before it judges the faults: after 26 minutes the fault runs of feedback_cap, short_dead_time and
+dac_sign_swapped had ended, and the clean reference had not. The whole of `.ci/run` therefore takes about an
+hour, over the 30 minutes that CI aims at.
