@@ -5,7 +5,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from noise_post import measure, servo_density, servo_ratio  # noqa: E402
+from noise_post import measure, servo_noise  # noqa: E402
 from wrdata import MeasureError, main_guard, read_columns, report, run_dir  # noqa: E402
 
 # Instance paths of each group, the electrodes by their bench names
@@ -119,7 +119,7 @@ def main():
     folded = {group: fold(folder, group, frequency, power) for group, power in budget(table).items()}
 
     # add the integrator's own noise, read at baseband and referred through Cdsl/Cin
-    baseband = servo_density(os.path.join(folder, "servo_noise.txt"), servo_ratio(os.path.join(folder, "servo_ratio.txt")))
+    baseband, _ = servo_noise(folder)
 
     # check that the folded groups add up as powers
     share = sum(value ** 2 for value in folded.values()) / total ** 2

@@ -105,22 +105,28 @@ def servo_density(path, ratio):
     return ratio * math.sqrt(sum(weight * density(point) for point, weight in zip(points, weights)))
 
 
+def servo_noise(folder):
+    """Return the integrator's input-referred band density in V/rtHz and the ratio Cdsl/Cin of a run folder."""
+    ratio = servo_ratio(os.path.join(folder, "servo_ratio.txt"))
+    return servo_density(os.path.join(folder, "servo_noise.txt"), ratio), ratio
+
+
 def total(folder):
-    """Return the chopped channel's folded density, the servo's and their power sum, in V/rtHz."""
+    """Return the power sum, the chopped channel's folded density, the servo's (V/rtHz) and Cdsl/Cin."""
     chopped, plain = measure(os.path.join(folder, "noise.txt"))
-    servo = servo_density(os.path.join(folder, "servo_noise.txt"), servo_ratio(os.path.join(folder, "servo_ratio.txt")))
-    return math.sqrt(chopped ** 2 + servo ** 2), chopped, servo, plain
+    servo, ratio = servo_noise(folder)
+    return math.sqrt(chopped ** 2 + servo ** 2), chopped, servo, plain, ratio
 
 
 def main():
     folder = run_dir()
-    vn_total, vn_chopped, vn_servo, vn_plain = total(folder)
+    vn_total, vn_chopped, vn_servo, vn_plain, ratio = total(folder)
     point = read_table(os.path.join(folder, "noise_op.txt"), ["servo_vd_mv", "servo_cm_mv"], min_rows=1)
     report("vn_in_nv", vn_total * 1e9)
     report("vn_chopped_nv", vn_chopped * 1e9)
     report("vn_servo_nv", vn_servo * 1e9)
     report("vn_base_nv", vn_plain * 1e9)
-    report("servo_ratio", servo_ratio(os.path.join(folder, "servo_ratio.txt")))
+    report("servo_ratio", ratio)
     report("servo_vd_mv", point["servo_vd_mv"][0])
     report("servo_cm_mv", point["servo_cm_mv"][0])
 
