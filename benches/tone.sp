@@ -30,14 +30,21 @@ Xdut vdd 0 en clk ibias vcm inp inn outp outn fast 0 0 0 0 0 0 pemca_channel
 Cadcp outp 0 2p
 Cadcn outn 0 2p
 
-* The integrator has no DC path of its own. A 10 Mohm bench conductance across each C_int gives the
-* operating point a state with every loop of the integrator closed, and is gone from 1 us on.
-Bholdp xdut.sp xdut.xdsl.vgp i={v(xdut.sp, xdut.xdsl.vgp)*(time < 1u ? 100n : 0)}
-Bholdn xdut.sn xdut.xdsl.vgn i={v(xdut.sn, xdut.xdsl.vgn)*(time < 1u ? 100n : 0)}
+* The integrator has no DC path of its own. A 10 Mohm bench resistor across each C_int gives the
+* operating point a state with every loop of the integrator closed; the transient stops at 1 us and
+* goes on with both resistors altered to 1e30 ohm. A plain resistor, unlike a conductance switched off
+* by a behavioural source, lets ngspice's gmin stepping find the operating point.
+Rholdp xdut.sp xdut.xdsl.vgp 10meg
+Rholdn xdut.sn xdut.xdsl.vgn 10meg
 
 .control
 save v(sp) v(sn) v(outp) v(outn) i(vsup) v(xdut.sp) v(xdut.sn)
+stop when time > 1u
 tran 1u 25m 0 2u
+alter rholdp resistance = 1e30
+alter rholdn resistance = 1e30
+delete all
+resume
 
 * write the tone record
 let vin = v(sp) - v(sn)

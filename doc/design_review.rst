@@ -263,10 +263,10 @@ round of the plan's servo loop, and rows 29 to 32 from the servo's runs.
        gives the offset, loop and noise figures of the wrong circuit (finding 18).
      - medium
      - Every ``.op``, ``.ac`` and ``.noise`` holds each C_int with a 1 Tohm bench resistor (1 Gohm for the
-       FAST-high block run). The channel's transients hold each C_int with a 10 Mohm bench conductance that is
-       gone from 1 us on. In one offset sample at ss_cold the operating point still fails, and nodesets or a
-       start from the unpowered channel left 38.2 and 28.1 uV in one sample each (``doc/design_notes.md``),
-       so the sample stands open in ``signoff/pending``. Every channel testbench prints the integrator's
+       FAST-high block run). The channel's transients hold each C_int with a 10 Mohm bench resistor; each
+       run stops at 1 us, alters both resistors to 1e30 ohm and resumes. A behavioural conductance in their
+       place left one offset sample at ss_cold without an operating point, and nodesets or a start from the
+       unpowered channel left 38.2 and 28.1 uV in one sample each (``doc/design_notes.md``). Every channel testbench prints the integrator's
        output, differential and common mode (``servo_vd_mv``, ``servo_cm_mv``).
      - The printed integrator output of every testbench in the whole sign-off.
    * - 29

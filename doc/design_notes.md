@@ -307,7 +307,14 @@ supply at 0 V instead, ramped in 100 us as in the start-up testbench with FAST h
 ss_cold and 13.6 uV at ss_hot with FAST held 3 ms, and in the CI run with FAST held 4 ms one sample at
 ff_cold read 28.1 uV, because the channel's own power-up transient still moves the integrator. The
 testbenches therefore keep the 10 Mohm hold without nodesets, which met the row in 49 of 50 samples (at most
-8.83 uV), and the sample at ss_cold without an operating point stands open in `signoff/pending`.
+8.83 uV), and the sample at ss_cold without an operating point stood open in `signoff/pending`.
+That sample's operating point failed in every stepping method, with every node voltage NaN at the end. The
+hold was a behavioural source, `i = v * (time < 1u ? 100n : 0)`. Run alone, the same deck converged with a
+plain 10 Mohm resistor in its place through ngspice's dynamic gmin stepping, while the behavioural source
+needed source stepping, which converged or not with the length of the run (a 20 us run converged, the 7 ms
+run did not). The hold is now a plain resistor, and each transient stops at 1 us, alters both resistors to
+1e30 ohm and resumes. `signoff sim signoff/pemca.toml offset --samples 10` then met the row in all 50
+samples, at most 8.82 uV (ff_hot sample 6), 6.12 uV in the sample at ss_cold that had failed.
 
 **Integrator's common-mode sense held a wrong DC.** The first sense node sat on two MIM units from each
 output and on strings of anti-parallel diode-connected PMOS devices for DC. Near zero bias the strings pass
