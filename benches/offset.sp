@@ -1,6 +1,10 @@
 PEMCA residual offset bench
 
 .include ../blocks/pemca_channel.spice
+
+* KLU: the same transient in about two thirds of the time of ngspice's Sparse solver (KLU breaks .noise,
+* which this testbench does not run)
+.options klu
 .param mc_mm_switch=1
 
 * supply, enable and references

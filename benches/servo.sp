@@ -2,8 +2,12 @@ PEMCA servo bench: a tone on an electrode offset, with the code computed from th
 
 .include ../blocks/pemca_channel.spice
 
+* KLU: the same transient in about two thirds of the time of ngspice's Sparse solver (KLU breaks .noise,
+* which this testbench does not run)
+.options klu
+
 * tone in mVpp, differential electrode offset in mV, FAST release in ms
-.param vpp_mv=1 offset_mv=0 fast_ms=4
+.param vpp_mv=1 offset_mv=0 fast_ms=6
 
 * code: the nearest whole step of 3 units of VCM over 202 units of Cin, sign from the offset
 * Functions, not parameters, because a value given with --at follows the deck and a parameter
@@ -57,7 +61,7 @@ Rholdn xdut.sn xdut.xdsl.vgn 10meg
 .control
 save v(sp) v(sn) v(outp) v(outn) v(xdut.gp) v(xdut.gn) v(xdut.sp) v(xdut.sn)
 stop when time > 1u
-tran 1u 30m 0 2u
+tran 1u 19m 0 2u
 alter rholdp resistance = 1e30
 alter rholdn resistance = 1e30
 delete all

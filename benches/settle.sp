@@ -2,6 +2,10 @@ PEMCA fast settle bench: a 300 mV electrode step with FAST high
 
 .include ../blocks/pemca_channel.spice
 
+* KLU: the same transient in about two thirds of the time of ngspice's Sparse solver (KLU breaks .noise,
+* which this testbench does not run)
+.options klu
+
 * electrode step in mV at 2 ms, where the post script expects it, in a run of 11 ms
 .param step_mv=300 step_ms=2
 

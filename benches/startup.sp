@@ -2,6 +2,10 @@
 
 .include ../blocks/pemca_channel.spice
 
+* KLU: the same transient in about two thirds of the time of ngspice's Sparse solver (KLU breaks .noise,
+* which this testbench does not run)
+.options klu
+
 * start_mv below zero starts the inputs that far from VCM at full supply
 * en_toggle = 1 pulls EN low from 0.5 to 1.5 ms
 * fast_ms above zero holds FAST high that long, zero keeps it low as the row is judged

@@ -2,6 +2,10 @@
 
 .include ../blocks/pemca_channel.spice
 
+* KLU: the same transient in about two thirds of the time of ngspice's Sparse solver (KLU breaks .noise,
+* which this testbench does not run)
+.options klu
+
 * supply, enable and references
 Vsup vsup 0 {vdd}
 Rsup vsup vdd 1

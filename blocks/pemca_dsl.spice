@@ -260,13 +260,23 @@ Xmirrorb vdc vdb VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58
 Xdiodec vdc vdc VSS VSS sky130_fd_pr__nfet_01v8 W=34 L=8 nf=17 ad=5.22 as=5.22 pd=41.22 ps=41.22
 Xsinkpi VPI vdc VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74  ; 92 pA for each replica unit
 
-* fast settle, four more 25 nA fingers for each replica unit
+* fast settle, four more 25 nA fingers for each replica unit, steered and never switched off
 * The replica cannot pass much more at ss_cold, where VPI already sits near 0.1 V. Eight
 * fingers pulled VPI to VSS there and the replica current collapsed.
-* The switch sits at the finger's source and is long, so its off current at ff_hot stays
-* far below the 92 pA.
-Xfast VPI vda fsrc VSS sky130_fd_pr__nfet_01v8 W=32 L=8 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22  ; 100 nA a unit, R_int falls 500 to 700 times
-Xfastsw fsrc FAST VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=20 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+* The fingers draw their current from VCM in both states of FAST: through the replica while
+* FAST is high, through four dummy units while it is low. VCM comes through 10 kohm, and the
+* same current switched on and off moved it by 2.9 mV, which changed the coarse DAC's charge
+* by 0.4 % and moved the output by 120 mV at +300 mV when FAST was released.
+Xfast fd vda fsrc VSS sky130_fd_pr__nfet_01v8 W=32 L=8 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22  ; 100 nA a unit, R_int falls 500 to 700 times
+Xfastdeg fsrc VDD VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=20 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  ; always on: the source drop that the fingers were sized with
+Xsteerr VPI FAST fd VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; long and narrow, so it leaks far less than 92 pA when off
+Xsteerd vpd fastb fd VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xinvp fastb FAST VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xinvn fastb FAST VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdummy0 vpd vpd VCM VCM sky130_fd_pr__pfet_01v8 W=6 L=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58  ; as the replica units, so the fingers see the same drain voltage
+Xdummy1 vpd vpd VCM VCM sky130_fd_pr__pfet_01v8 W=6 L=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xdummy2 vpd vpd VCM VCM sky130_fd_pr__pfet_01v8 W=6 L=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xdummy3 vpd vpd VCM VCM sky130_fd_pr__pfet_01v8 W=6 L=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * replica units
 * Four in parallel halve the spread of R_int that one unit's threshold mismatch gives.

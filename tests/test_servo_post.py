@@ -36,7 +36,7 @@ def test_output_dc_keeps_its_sign():
 
 
 def test_output_dc_short_record_fails():
-    time, _, vout = tone_record(1e-3, stop=15e-3, points=15001)
+    time, _, vout = tone_record(1e-3, stop=8e-3, points=8001)
     with pytest.raises(MeasureError, match="shorter"):
         output_dc(time, vout)
 

@@ -45,14 +45,14 @@ def test_tail_mean_keeps_the_sign():
 
 
 def test_tail_mean_reads_the_end_only():
-    # a level that steps from 0.6 V to 0.8 V at 2 ms reads 0.8 V over the last 20 ms
+    # a level that steps from 0.6 V to 0.8 V at 2 ms reads 0.8 V over the last tone period, 10 ms
     time = [index * 1e-5 for index in range(2501)]
     level = [0.6 if moment < 2e-3 else 0.8 for moment in time]
     assert tail_mean(time, level) == pytest.approx(0.8, abs=1e-9)
 
 
 def test_tail_mean_of_short_record_fails():
-    time, _, vout, _ = record(stop=15e-3, points=3001)
+    time, _, vout, _ = record(stop=8e-3, points=1601)
     with pytest.raises(MeasureError, match="shorter"):
         tail_mean(time, vout)
 

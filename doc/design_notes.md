@@ -331,13 +331,47 @@ the output. Three attempts were run at tt with `signoff sim signoff/pemca.toml s
 | 1 | far plates switched at once, FAST on Rb, Rf and R_int | 2731 at +300 | 27.9 |
 | 2 | far plates matched to 460 ns, FAST on R_int alone, tone from time 0 | 685 / 62 | 39.85 / 39.67 |
 | 3 | as 2, tone from the release of FAST, integrator held in the operating point | 1273 / 1263 | 40.27 / 39.63 |
+| 4 | as 3, FAST fingers steered so that VCM carries the same current with FAST high and low (30 ms run) | 1.1 / 7.8 | 39.70 / 39.70 |
 
 At +/-300 mV every chopper edge still swings the OTA outputs by about 0.56 V, and the fine loop's gain falls
 while FAST is high. The integrator is still ramping when FAST is released (about 3 mV of integrator output
 in the last 0.7 ms), and the output then moves by about 130 mV, with no matching step of the integrator.
 A run at +300 mV with no tone moved by the same amount, and a run at 5 mV with code 0 did not move at all
-(0.13 mV before and after), so the effect belongs to the large code. The row stays in `signoff/pending`
-with its best figure.
+(0.13 mV before and after), so the effect belongs to the large code.
+
+**VCM moved when FAST was released.** Chopper-period means of every node of the +300 mV deck at tt, 0.4 ms
+before and 1.6 ms after the release (`save all`, no tone), showed the output 122 mV lower, the integrator
+output unchanged, and VCM 2.9 mV higher. The FAST fingers drew about 290 nA from VCM through the replica
+units, and VCM comes through 10 kohm (PEMCA channel architecture, "Ports"). The coarse DAC moves its units' far plates between VCM
+and VSS, so its charge follows VCM: 2.9 mV of 0.7 V is 0.4 % of 300 mV, 1.2 mV at the input. The same deck
+with VCM driven through 1 ohm moved by 2.3 mV. The fingers now stay on and are steered, through the replica
+while FAST is high and through four dummy units of the replica's size from VCM while it is low, so VCM
+carries the same current in both states, at the cost of 360 nA of supply current with FAST low (attempt 4).
+
+**Servo runs after the VCM fix.** With the steered fingers and the servo testbench cut to 17 ms, with a
+window of one tone period from 3 ms after the release of FAST at 4 ms, `signoff sim signoff/pemca.toml servo`
+gave at +300 / -300 mV the first three columns below. With the fine loop still settling at the release at
+ff_cold and ff_hot (the settling row reads 5.4 and 5.6 ms there), FAST now stays high for 6 ms, and the run is
+19 ms; the same command then gave the last three.
+
+| Corner | Gain (dB), 4 ms | Output DC (uV), 4 ms | OTA input CM (mV), 4 ms | Gain (dB), 6 ms | Output DC (uV), 6 ms | OTA input CM (mV), 6 ms |
+|---|---|---|---|---|---|---|
+| tt | 39.47 / 39.75 | 9.0 / 17.0 | 713 | 39.52 / 39.79 | 11.5 / 13.7 | 714 |
+| ss_cold | 39.97 / 39.36 | 13.5 / 26.2 | 717 | 39.69 / 40.21 | 62.0 / 91.4 | 719 |
+| ss_hot | 41.00 / 40.71 | 106.3 / 99.1 | 764 | 40.96 / 40.73 | 101.8 / 103.2 | 766 |
+| ff_cold | 39.90 / 39.95 | 50.6 / 42.0 | 699 | 39.89 / 39.95 | 4.6 / 6.6 | 699 |
+| ff_hot | 39.78 / 39.76 | 42.7 / 45.2 | 695 | 39.79 / 39.75 | 4.5 / 7.0 | 695 |
+
+The longer FAST meets both rows at tt, ff_cold and ff_hot, and the gain at ss_cold, but the output's DC at
+ss_cold grew from 26 to 91 uV; why it grows with the longer FAST was not found.
+At ss_hot the OTA inputs' common mode is pumped about 65 mV above VCM during the run and still rising at
+its end, and the output holds about 10 mV of DC whose sign follows the code's. The likely cause, not
+isolated in these runs, is the chopper edges' spikes through the Rf strings, which conduct exponentially
+above GP and hardly at all below it: the pumping that the third round of the plan's design review ties to
+the 10 mVpp range (finding 16). A 30 ms run at ss_hot (steered fingers, no bypass) with the one-period
+window at its end gave the same (108.9 / 100.9 uV, 40.48 / 41.12 dB), so the short run does not cause it.
+Both servo rows stay in `signoff/pending` with these figures until the Rf strings conduct alike for both
+signs.
 
 **Integrator amplifier.** Loads were first single 1/40 um PMOS devices, which have no model bin, and then
 1/20 um, whose output conductance turns negative under mismatch (one ss_cold sample reached a wrong operating
@@ -350,6 +384,32 @@ to 0.64 of its tt value there. Four replica units at about 92 pA each with 64 st
 Eight FAST fingers pulled VPI to VSS at ss_cold, so FAST uses four, and R_int falls 550 to 720 times in the
 block testbench (520 to 680 in the model testbench, with the final common-mode sense) instead of the
 planned 1000.
+
+**Settling with FAST high.** The row asks for the output's DC within 1 mV 5 ms after a 300 mV step.
+Three attempts with `signoff sim signoff/pemca.toml settle` (tt, ss_cold, ss_hot, ff_cold, ff_hot):
+
+| Attempt | Change | Settling (ms) |
+|---|---|---|
+| 1 | four FAST fingers, switched at their sources (CI run of cf1f9eb) | 5.4, no value, 5.6, 5.2, 5.6 |
+| 2 | fingers steered (VCM fix above), plus an NMOS with FAST on its gate shorting the outer 32 units of each string | 4.8, 5.2, 5.2, 4.0, 4.4 |
+| 3 | as 2, the short a PMOS in the VDD well gated by FAST's complement | 5.4, 6.2, 4.2, 5.2, 5.6 |
+
+With the steered fingers alone the same run gave 5.4, 5.8, 4.8, 5.4 and 5.6 ms. The fine loop's residue
+after the step, about 150 mV at the output, decays with about 1 ms, and more replica current is not
+available at ss_cold. The NMOS short of attempt 2 halved R_int with FAST high (the model testbench at
+ss_cold read 28.96 Gohm with FAST low and 26.58 Mohm with it high, 1090 times, FAST margin 79.6 degrees),
+but with FAST low the operating point of the noise testbench at ss_cold then failed in gmin and source
+stepping, and ngspice ran the .noise on the unconverged node voltages without an error: VCM at 0.45 V,
+the integrator's outputs at 1.46 V, and 39.9 nV/rtHz, of which 23.0 from the integrator. The same deck
+without the short, or with the PMOS of attempt 3, converged in true gmin stepping (32.7 nV/rtHz). The PMOS,
+with 0.7 V of VSG less its body effect, hardly shortened the settling, so the short was removed. In every
+attempt the output's chopper-period means carry a bump of about 9 mV near 3.6 ms after the step (tt) that
+the integrator follows, and its source in the main path was not found. The row stays in
+`signoff/pending`.
+
+**Solver.** The transient testbenches (tone, offset, startup, servo, settle) ask for ngspice's KLU solver,
+which ran the same 6 ms servo deck in 24 s against 36 s for Sparse, with the output 0.7 mV apart at the
+end of a 120 mV step. The noise testbenches keep Sparse, because KLU breaks .noise.
 
 **DAC bit 0 slow.** A 0.42 um transmission gate for bit 0 settled in about 70 ns at ss_cold, against about
 20 ns for the other groups, because of the narrow-width threshold shift. Its gate is 0.84 um, as for bit 1.

@@ -57,7 +57,10 @@ sensed common mode pulls both driver gates down while it is below about 0.5 V. W
 off, and the integrator stays latched.
 
 FAST high adds four 25 nA fingers to the replica current, which lowers R_int 520 to 680 times, so the loop
-settles in milliseconds. FAST acts on R_int alone. Rb and Rf keep their current, because with them 30 times
+settles in milliseconds. The fingers never switch off: with FAST low they are steered into four dummy units
+of the replica's size, also from VCM, so the channel draws the same current from VCM in both states. The
+coarse DAC's charge follows VCM, which comes through 10 kohm, and the 2.9 mV that the switched fingers moved
+it by was 1.2 mV at the input at +300 mV. FAST acts on R_int alone. Rb and Rf keep their current, because with them 30 times
 lower the fine loop lost its control of the output at +300 mV (see `doc/design_notes.md`).
 
 ## Ports
