@@ -118,10 +118,25 @@ def total(folder):
     return math.sqrt(chopped ** 2 + servo ** 2), chopped, servo, plain, ratio
 
 
+# The integrator's common mode settles at VCM, 0.7 V, within about 15 mV at every corner. An operating
+# point whose stepping failed leaves node voltages that ngspice still runs .noise on, without an error;
+# at ss_cold one such point left it at 1453 mV and VCM at 0.45 V.
+SERVO_CM_MV = (550.0, 850.0)
+
+
+def check_operating_point(servo_cm_mv, limits=SERVO_CM_MV):
+    """Raise MeasureError where the integrator's common mode shows an unconverged operating point."""
+    low, high = limits
+    if not low <= servo_cm_mv <= high:
+        raise MeasureError(f"integrator common mode {servo_cm_mv:g} mV at the operating point, outside "
+                           f"{low:g} to {high:g} mV: the operating point did not converge to the settled circuit")
+
+
 def main():
     folder = run_dir()
     vn_total, vn_chopped, vn_servo, vn_plain, ratio = total(folder)
     point = read_table(os.path.join(folder, "noise_op.txt"), ["servo_vd_mv", "servo_cm_mv"], min_rows=1)
+    check_operating_point(point["servo_cm_mv"][0])
     report("vn_in_nv", vn_total * 1e9)
     report("vn_chopped_nv", vn_chopped * 1e9)
     report("vn_servo_nv", vn_servo * 1e9)

@@ -2,8 +2,8 @@ PEMCA residual offset bench
 
 .include ../blocks/pemca_channel.spice
 
-* KLU: the same transient in about two thirds of the time of ngspice's Sparse solver (KLU breaks .noise,
-* which this testbench does not run)
+* KLU, which ran a channel transient faster than Sparse by hand (design notes, "Solver"); it breaks
+* .noise, which this testbench does not run
 .options klu
 .param mc_mm_switch=1
 
@@ -39,6 +39,11 @@ Cadcn outn 0 2p
 * by a behavioural source, lets ngspice's gmin stepping find the operating point.
 Rholdp xdut.sp xdut.xdsl.vgp 10meg
 Rholdn xdut.sn xdut.xdsl.vgn 10meg
+* A 1 Mohm resistor from each integrator output to the bench's 0.7 V source gives the operating point one
+* common mode, and goes at 1 us with the others. Without it the stepping methods failed in some mismatch
+* samples and ngspice's transient fallback left both outputs near 1.3 V.
+Rcmholdp xdut.sp cmsrc 1meg
+Rcmholdn xdut.sn cmsrc 1meg
 
 .control
 save v(outp) v(outn) v(xdut.sp) v(xdut.sn)
@@ -46,6 +51,8 @@ stop when time > 1u
 tran 1u 7m 0 2u
 alter rholdp resistance = 1e30
 alter rholdn resistance = 1e30
+alter rcmholdp resistance = 1e30
+alter rcmholdn resistance = 1e30
 delete all
 resume
 

@@ -2,8 +2,8 @@ PEMCA servo bench: a tone on an electrode offset, with the code computed from th
 
 .include ../blocks/pemca_channel.spice
 
-* KLU: the same transient in about two thirds of the time of ngspice's Sparse solver (KLU breaks .noise,
-* which this testbench does not run)
+* KLU, which ran a channel transient faster than Sparse by hand (design notes, "Solver"); it breaks
+* .noise, which this testbench does not run
 .options klu
 
 * tone in mVpp, differential electrode offset in mV, FAST release in ms
@@ -57,6 +57,11 @@ Cadcn outn 0 2p
 * by a behavioural source, lets ngspice's gmin stepping find the operating point.
 Rholdp xdut.sp xdut.xdsl.vgp 10meg
 Rholdn xdut.sn xdut.xdsl.vgn 10meg
+* A 1 Mohm resistor from each integrator output to the bench's 0.7 V source gives the operating point one
+* common mode, and goes at 1 us with the others. Without it the stepping methods failed in some mismatch
+* samples and ngspice's transient fallback left both outputs near 1.3 V.
+Rcmholdp xdut.sp cmsrc 1meg
+Rcmholdn xdut.sn cmsrc 1meg
 
 .control
 save v(sp) v(sn) v(outp) v(outn) v(xdut.gp) v(xdut.gn) v(xdut.sp) v(xdut.sn)
@@ -64,6 +69,8 @@ stop when time > 1u
 tran 1u 19m 0 2u
 alter rholdp resistance = 1e30
 alter rholdn resistance = 1e30
+alter rcmholdp resistance = 1e30
+alter rcmholdn resistance = 1e30
 delete all
 resume
 

@@ -2,8 +2,8 @@
 
 .include ../blocks/pemca_channel.spice
 
-* KLU: the same transient in about two thirds of the time of ngspice's Sparse solver (KLU breaks .noise,
-* which this testbench does not run)
+* KLU, which ran a channel transient faster than Sparse by hand (design notes, "Solver"); it breaks
+* .noise, which this testbench does not run
 .options klu
 
 * start_mv below zero starts the inputs that far from VCM at full supply

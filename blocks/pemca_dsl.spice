@@ -277,6 +277,7 @@ Xdummy0 vpd vpd VCM VCM sky130_fd_pr__pfet_01v8 W=6 L=0.18 ad=1.74 as=1.74 pd=12
 Xdummy1 vpd vpd VCM VCM sky130_fd_pr__pfet_01v8 W=6 L=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58
 Xdummy2 vpd vpd VCM VCM sky130_fd_pr__pfet_01v8 W=6 L=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58
 Xdummy3 vpd vpd VCM VCM sky130_fd_pr__pfet_01v8 W=6 L=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xsinkpd vpd vdc VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74  ; the replica's 4 x 92 pA, so vpd never floats on leakage while FAST is high
 
 * replica units
 * Four in parallel halve the spread of R_int that one unit's threshold mismatch gives.

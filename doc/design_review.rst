@@ -263,8 +263,9 @@ round of the plan's servo loop, and rows 29 to 32 from the servo's runs.
        gives the offset, loop and noise figures of the wrong circuit (finding 18).
      - medium
      - Every ``.op``, ``.ac`` and ``.noise`` holds each C_int with a 1 Tohm bench resistor (1 Gohm for the
-       FAST-high block run). The channel's transients hold each C_int with a 10 Mohm bench resistor; each
-       run stops at 1 us, alters both resistors to 1e30 ohm and resumes. A behavioural conductance in their
+       FAST-high block run). The channel's transients hold each C_int with a 10 Mohm bench resistor and each
+       integrator output with 1 Mohm to the bench's 0.7 V source; each run stops at 1 us, alters these
+       resistors to 1e30 ohm and resumes. A behavioural conductance in their
        place left one offset sample at ss_cold without an operating point, and nodesets or a start from the
        unpowered channel left 38.2 and 28.1 uV in one sample each (``doc/design_notes.md``). Every channel testbench prints the integrator's
        output, differential and common mode (``servo_vd_mv``, ``servo_cm_mv``).
@@ -293,10 +294,24 @@ round of the plan's servo loop, and rows 29 to 32 from the servo's runs.
      - The start-up testbench at every corner, which ramps the supply with FAST low and prints the
        integrator's common mode (``servo_cm_mv``).
    * - 32
-     - At +/-300 mV the fine loop is still ramping when FAST is released, and the output then moves by
-       about 130 mV, 1.3 mV at the input against 20 uV.
+     - At +/-300 mV the output moved by about 130 mV when FAST was released, 1.3 mV at the input against
+       20 uV, with the integrator's output still. The FAST fingers drew about 290 nA from VCM, which comes
+       through 10 kohm, and the coarse DAC's charge follows VCM.
      - high
-     - None yet. Three attempts are recorded in ``doc/design_notes.md``, and the row stands in
-       ``signoff/pending`` with its best figure.
-     - The row ``servo_output_dc`` at every corner and both offsets.
-
+     - The fingers stay on and are steered into four dummy units from VCM while FAST is low, so VCM carries
+       the same current in both states, and FAST stays high for 6 ms in the servo testbench. The output's
+       DC then meets 20 uV at tt, ff_cold and ff_hot; ss_cold and ss_hot still miss (up to 103 uV, with the
+       OTA inputs' common mode pumped to 766 mV at ss_hot), and the rows stand in ``signoff/pending``.
+     - The rows ``servo_output_dc`` and ``servo_gain`` at every corner and both offsets.
+   * - 33
+     - An operating point that fails in every stepping method still leaves node voltages, and ngspice runs
+       the .noise or .ac that follows on them without an error. A short of half of each R_int string, an
+       NMOS with FAST on its gate, did this in the noise testbench at ss_cold with FAST low: VCM at 0.45 V
+       and 39.9 nV/rtHz, just under the 40 nV/rtHz row.
+     - high
+     - The short was removed (the PMOS that converged did not shorten the settling). The noise testbench's
+       post script now gives no figure when the integrator's common mode at the operating point lies
+       outside 550 to 850 mV (it read 1453 mV in that run, 686 to 702 mV in the noise testbench of this
+       design at the five corners).
+     - The row ``noise`` at every corner; ``tests/test_noise_post.py`` (both sides of the window, and an
+       unconverged point that fails).

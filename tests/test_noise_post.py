@@ -166,3 +166,26 @@ def test_negative_servo_capacitance_fails(tmp_path):
     write_servo(tmp_path, lambda frequency: 1e-12, ratio=(41.6e-12, -0.4e-12))
     status, figures, error = run(tmp_path)
     assert status != 0 and not figures and "positive" in error
+
+
+@pytest.mark.parametrize("servo_cm_mv", [1453.0, 400.0])
+def test_unconverged_operating_point_fails(tmp_path, servo_cm_mv):
+    # the integrator's common mode far above or below VCM marks an operating point that did not converge
+    write_table(tmp_path, lambda frequency: (30e-9) ** 2)
+    with open(os.path.join(tmp_path, "noise_op.txt"), "w") as handle:
+        handle.write(f"servo_vd_mv servo_cm_mv\n0.5 {servo_cm_mv}\n")
+    status, figures, errors = run(tmp_path)
+    assert status != 0
+    assert "vn_in_nv" not in figures
+    assert "did not converge" in errors
+
+
+def test_operating_point_limits_known_answer():
+    import noise_post
+    noise_post.check_operating_point(700.0)
+    noise_post.check_operating_point(551.0)
+    noise_post.check_operating_point(849.0)
+    with pytest.raises(noise_post.MeasureError):
+        noise_post.check_operating_point(549.0)
+    with pytest.raises(noise_post.MeasureError):
+        noise_post.check_operating_point(851.0)

@@ -33,32 +33,36 @@ code zero except the servo's own rows.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Testbench | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| gain at 100 Hz (dB) | 39.5 to 40.5 | 39.98 | 39.94 | 40.00 | 39.89 | 39.80 | tone | extracted core |
-| model against transistors (dB) | 0.3 or less | 0.103 | 0.120 | 0.169 | 0.006 | 0.092 | model | model and extracted core |
-| input noise, 0.5 to 150 Hz (nV/rtHz) | 40 or less | 33.2 | 32.6 | 35.5 | 32.0 | 35.8 | noise | extracted core |
+| gain at 100 Hz (dB) | 39.5 to 40.5 | 39.97 | 40.05 | 40.00 | 39.89 | 39.80 | tone | extracted core |
+| model against transistors (dB) | 0.3 or less | 0.102 | 0.230 | 0.167 | 0.005 | 0.094 | model | model and extracted core |
+| input noise, 0.5 to 150 Hz (nV/rtHz) | 40 or less | 33.2 | 32.6 | 35.5 | 32.0 | 35.7 | noise | extracted core |
 | of it, the servo integrator at baseband (nV/rtHz) | | 8.1 | 6.6 | 8.0 | 8.5 | 10.9 | noise | extracted core |
-| residual offset, worst of 10 samples (uV) | 20 or less | 6.56 | 6.85 (9 samples) | 6.55 | 6.74 | 8.83 | offset | extracted core |
+| residual offset, worst of 10 samples (uV) | 20 or less | 6.99 | 6.49 | 6.77 | 7.42 | 11.35 | offset | extracted core |
 | dead time, phase 1 to 2 (ns) | 3 to 12 | 6.79 | 9.64 | 10.63 | 4.57 | 5.23 | deadtime | extracted core |
 | dead time, phase 2 to 1 (ns) | 3 to 12 | 6.80 | 9.65 | 10.65 | 4.57 | 5.24 | deadtime | extracted core |
 | differential phase margin (deg) | 60 or more | 137.7 | 141.5 | 139.4 | 137.2 | 135.9 | loop | extracted core |
 | same, worst of shorted electrodes and leads off (deg) | 60 or more | | | 87.7 (leads off) | | | loop | extracted core |
 | common-mode phase margin (deg) | 60 or more | 75.6 | 77.6 | 77.6 | 74.0 | 76.9 | loop | extracted core |
 | input common-mode error after start-up (mV) | 10 or less | 3.79 | 3.72 | 3.05 | 5.01 | 3.32 | startup | extracted core |
-| supply current (uA) | 120 or less, tt | 93.8 | 94.6 | 94.7 | 92.9 | 93.0 | tone | extracted core |
-| gain on +300 / -300 mV of electrode offset (dB) | 39.5 to 40.5 | 40.36 / 39.62 | 41.63 / 39.83 | 41.66 / 39.44 | 39.99 / 39.63 | 39.87 / 39.65 | servo | extracted core |
-| output DC after FAST, at the input, worse offset (uV) | 20 or less | 1272 | 958 | 1426 | 1304 | 1333 | servo | extracted core |
-| settling after a 300 mV step, FAST high (ms) | 5 or less | 5.4 | no value | 5.6 | 5.2 | 5.6 | settle | extracted core |
-| fine loop phase margin, FAST low / high (deg) | 60 or more | 90.0 / 82.6 | 90.0 / 83.5 | 90.0 / 81.6 | 90.0 / 84.1 | 90.0 / 83.3 | model | model, block figures of the schematic |
-| fine loop high-pass corner (Hz) | 0.5 or less | 0.261 | 0.200 | 0.234 | 0.290 | 0.385 | model | model, block figures of the schematic |
+| supply current (uA) | 120 or less, tt | 93.8 | 94.5 | 94.7 | 92.9 | 93.0 | tone | extracted core |
+| gain on +300 / -300 mV of electrode offset (dB) | 39.5 to 40.5 | 39.52 / 39.79 | 39.69 / 40.21 | 40.95 / 40.73 | 39.89 / 39.95 | 39.78 / 39.75 | servo | extracted core |
+| output DC after FAST, at the input, +300 / -300 mV (uV) | 20 or less | 11.5 / 13.7 | 62.0 / 91.4 | 101.8 / 103.2 | 4.6 / 6.6 | 4.5 / 7.0 | servo | extracted core |
+| settling after a 300 mV step, FAST high (ms) | 5 or less | 5.4 | 5.8 | 4.8 | 5.4 | 5.6 | settle | extracted core |
+| fine loop phase margin, FAST low / high (deg) | 60 or more | 90.0 / 82.6 | 90.0 / 84.0 | 90.0 / 81.6 | 90.0 / 84.2 | 90.0 / 83.3 | model | model, block figures of the schematic |
+| fine loop high-pass corner (Hz) | 0.5 or less | 0.260 | 0.200 | 0.232 | 0.290 | 0.381 | model | model, block figures of the schematic |
 
-The commit is cf1f9eb, whose testbenches this tree has. At ss_cold one of the ten offset samples found no
-operating point, so the row stands open in `signoff/pending` although the other 49 samples are within
-8.83 uV. The supply current is judged at tt alone.
+The figures come from `signoff run signoff/pemca.toml --only spec` on commit e86b2d7, whose design differs
+from this one by one 368 pA sink in `pemca_dsl` that keeps a dummy node of the FAST steering from floating, and whose
+transient testbenches lacked the 1 Mohm common-mode hold of the integrator's operating point,
+except the offset row, which comes from `signoff sim signoff/pemca.toml offset --samples 10` on this design
+(in e86b2d7 one sample at ss_cold read 208 uV from an operating point that only the transient fallback
+found). The supply current is judged at tt alone.
 
-The electrode offset servo cancels +/-300 mV at tt, ff_cold and ff_hot within the gain row, but its gain
-misses at ss_cold and ss_hot at +300 mV, the output's DC after FAST is released misses its 20 uV at every
-corner, and the settling with FAST high takes 5.2 to 5.6 ms against 5 ms. These rows stand open in
-`signoff/pending`, and `doc/design_notes.md` records the attempts. The stretch goal on noise (30 nV/rtHz)
+The electrode offset servo cancels +/-300 mV within the gain row at every corner but ss_hot, and holds the
+output's DC after FAST within 20 uV at tt, ff_cold and ff_hot; at ss_cold the DC and at ss_hot both rows
+miss, and the settling with FAST high takes 4.8 to 5.8 ms against 5 ms. These rows stand open in
+`signoff/pending`, and `doc/design_notes.md` records the attempts. The servo fault (`dac_sign_swapped`)
+stands open with them, because signoff judges a fault only on a row that passes without it. The stretch goal on noise (30 nV/rtHz)
 is missed at every corner, because the 95 DAC and fine units on each OTA input raise its noise factor, as
 the plan's budget of 33 nV/rtHz at ff_hot foresaw. The stretch goal on offset (5 uV) is missed by some
 samples at every corner. The crossing and mismatch records in `doc/records/` (`make crossings`, `make
@@ -128,7 +132,7 @@ draws the core, then runs `signoff run` on every configuration in `signoff/`, an
 | VCM | in | 0.7 V common-mode reference | through 10 kohm, 100 nF to VSS |
 | INP, INN | in | electrode inputs | 10 kohm each, source common mode at VCM |
 | OUTP, OUTN | out | OUTP - OUTN = +100 (INP - INN), low-pass filtered | 2 pF each |
-| FAST | in | static, high after power-up or electrode contact: lowers R_int of the fine servo loop 520 to 680 times | high for the first 3 to 4 ms of a transient, then low |
+| FAST | in | static, high after power-up or electrode contact: lowers R_int of the fine servo loop 530 to 690 times | high for the first 3 to 4 ms of a transient, then low |
 | CSIGN | in | static, sign of the coarse DAC code, high for INP above INN | from the offset the testbench applies |
 | C4 to C0 | in | static, magnitude of the coarse DAC code, C4 the MSB, one step of 10.4 mV | from the offset the testbench applies |
 

@@ -26,7 +26,7 @@ hold FAST high after power-up or electrode contact, and set the code from the ou
 | VCM | in | 0.7 V common-mode reference for the inputs and the outputs |
 | INP, INN | in | electrode inputs |
 | OUTP, OUTN | out | OUTP - OUTN = +100 (INP - INN), low-pass filtered, for a 2 pF ADC input each |
-| FAST | in | static, high after power-up or electrode contact, speeds up the fine servo loop 520 to 680 times |
+| FAST | in | static, high after power-up or electrode contact, speeds up the fine servo loop 530 to 690 times |
 | CSIGN | in | static, sign of the coarse DAC code, high for INP above INN |
 | C4 to C0 | in | static, magnitude of the coarse DAC code, C4 the MSB |
 
@@ -51,32 +51,34 @@ low.
 Every figure below is a simulation. "Extracted core" means that the drawn clock generator and both chopper
 quads are extracted from their layouts and the other four blocks are simulated from their schematics with
 estimated wire loads. "Model" means the real-number model of `doc/model.md`. Each figure comes from
-the CI run of commit cf1f9eb (`signoff run signoff/pemca.toml` in `.ci/run` on a clean clone), whose
-testbenches this design has, with the testbench named in the table. The offset gives the worst of ten
-fixed-seed mismatch samples, and at ss_cold one sample found no operating point, so that row stands open. The noise is
+`signoff run signoff/pemca.toml --only spec` on commit e86b2d7, whose design differs from this one by one
+368 pA sink in `pemca_dsl` that keeps a dummy node of the FAST steering from floating, and whose
+transient testbenches lacked the 1 Mohm common-mode hold of the integrator's operating point, with the testbench
+named in the table; the offset comes from `signoff sim signoff/pemca.toml offset --samples 10` on this
+design and gives the worst of ten fixed-seed mismatch samples. The noise is
 a .noise estimate with the clock held in phase 1, folded from 5 kHz and its odd harmonics up to the 15th
 into 0.5 to 150 Hz, because ngspice has no periodic noise analysis. `signoff run signoff/pemca.toml`
 judges the same rows in CI.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Testbench | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| gain at 100 Hz (dB) | 39.5 to 40.5 | 39.98 | 39.94 | 40.00 | 39.89 | 39.80 | tone | extracted core |
-| model against transistors (dB) | 0.3 or less | 0.103 | 0.120 | 0.169 | 0.006 | 0.092 | model | model and extracted core |
-| input noise, 0.5 to 150 Hz (nV/rtHz) | 40 or less | 33.2 | 32.6 | 35.5 | 32.0 | 35.8 | noise | extracted core |
+| gain at 100 Hz (dB) | 39.5 to 40.5 | 39.97 | 40.05 | 40.00 | 39.89 | 39.80 | tone | extracted core |
+| model against transistors (dB) | 0.3 or less | 0.102 | 0.230 | 0.167 | 0.005 | 0.094 | model | model and extracted core |
+| input noise, 0.5 to 150 Hz (nV/rtHz) | 40 or less | 33.2 | 32.6 | 35.5 | 32.0 | 35.7 | noise | extracted core |
 | of it, the servo integrator at baseband (nV/rtHz) | | 8.1 | 6.6 | 8.0 | 8.5 | 10.9 | noise | extracted core |
-| residual offset, worst of 10 samples (uV) | 20 or less | 6.56 | 6.85 (9 samples) | 6.55 | 6.74 | 8.83 | offset | extracted core |
+| residual offset, worst of 10 samples (uV) | 20 or less | 6.99 | 6.49 | 6.77 | 7.42 | 11.35 | offset | extracted core |
 | dead time, phase 1 to 2 (ns) | 3 to 12 | 6.79 | 9.64 | 10.63 | 4.57 | 5.23 | deadtime | extracted core |
 | dead time, phase 2 to 1 (ns) | 3 to 12 | 6.80 | 9.65 | 10.65 | 4.57 | 5.24 | deadtime | extracted core |
 | differential phase margin (deg) | 60 or more | 137.7 | 141.5 | 139.4 | 137.2 | 135.9 | loop | extracted core |
 | same, worst of shorted electrodes and leads off (deg) | 60 or more | | | 87.7 (leads off) | | | loop | extracted core |
 | common-mode phase margin (deg) | 60 or more | 75.6 | 77.6 | 77.6 | 74.0 | 76.9 | loop | extracted core |
 | input common-mode error after start-up (mV) | 10 or less | 3.79 | 3.72 | 3.05 | 5.01 | 3.32 | startup | extracted core |
-| supply current (uA) | 120 or less, tt | 93.8 | 94.6 | 94.7 | 92.9 | 93.0 | tone | extracted core |
-| gain on +300 / -300 mV of electrode offset (dB) | 39.5 to 40.5 | 40.36 / 39.62 | 41.63 / 39.83 | 41.66 / 39.44 | 39.99 / 39.63 | 39.87 / 39.65 | servo | extracted core |
-| output DC after FAST, at the input, worse offset (uV) | 20 or less | 1272 | 958 | 1426 | 1304 | 1333 | servo | extracted core |
-| settling after a 300 mV step, FAST high (ms) | 5 or less | 5.4 | no value | 5.6 | 5.2 | 5.6 | settle | extracted core |
-| fine loop phase margin, FAST low / high (deg) | 60 or more | 90.0 / 82.6 | 90.0 / 83.5 | 90.0 / 81.6 | 90.0 / 84.1 | 90.0 / 83.3 | model | model, block figures of the schematic |
-| fine loop high-pass corner (Hz) | 0.5 or less | 0.261 | 0.200 | 0.234 | 0.290 | 0.385 | model | model, block figures of the schematic |
+| supply current (uA) | 120 or less, tt | 93.8 | 94.5 | 94.7 | 92.9 | 93.0 | tone | extracted core |
+| gain on +300 / -300 mV of electrode offset (dB) | 39.5 to 40.5 | 39.52 / 39.79 | 39.69 / 40.21 | 40.95 / 40.73 | 39.89 / 39.95 | 39.78 / 39.75 | servo | extracted core |
+| output DC after FAST, at the input, +300 / -300 mV (uV) | 20 or less | 11.5 / 13.7 | 62.0 / 91.4 | 101.8 / 103.2 | 4.6 / 6.6 | 4.5 / 7.0 | servo | extracted core |
+| settling after a 300 mV step, FAST high (ms) | 5 or less | 5.4 | 5.8 | 4.8 | 5.4 | 5.6 | settle | extracted core |
+| fine loop phase margin, FAST low / high (deg) | 60 or more | 90.0 / 82.6 | 90.0 / 84.0 | 90.0 / 81.6 | 90.0 / 84.2 | 90.0 / 83.3 | model | model, block figures of the schematic |
+| fine loop high-pass corner (Hz) | 0.5 or less | 0.260 | 0.200 | 0.232 | 0.290 | 0.381 | model | model, block figures of the schematic |
 
 The model testbench runs the transistor tone, noise, offset and dead-time testbenches itself at each corner
 (the same decks as the tone, noise, offset and deadtime testbenches, with nominal devices for its offset),
@@ -186,32 +188,33 @@ was worked out from the loop's time constants and has not been simulated as a wh
 
 ### FAST
 
-FAST lowers R_int 520 to 680 times, which takes the fine loop's crossover from 0.20 to 0.39 Hz up to 118 to 191 Hz. It
-does not change Rb or Rf. Releasing FAST while a signal is present freezes the part of the signal that the
+FAST lowers R_int 530 to 690 times, which takes the fine loop's crossover from 0.20 to 0.38 Hz up to 109 to 191 Hz. It
+does not change Rb or Rf, and the channel draws the same current from VCM with FAST high and low, because the
+coarse DAC's charge follows VCM. Hold FAST for at least the settling time, 6 ms in the servo testbench.
+Releasing FAST while a signal is present freezes the part of the signal that the
 fast loop was tracking as DC at the output, which the slow loop then removes with its time constant of
 about 0.6 s, so release FAST with the electrodes quiet where you can.
 
-The rows of the servo, over the corners, are simulations of the channel with the extracted core in the CI
-run of commit cf1f9eb (`signoff run signoff/pemca.toml`), except the margins and the corner, which come from
+The rows of the servo, over the corners, are simulations of the channel with the extracted core in
+`signoff run signoff/pemca.toml --only spec` on commit e86b2d7, except the margins and the corner, which come from
 the block figures that the model testbench measures from the schematic of the servo blocks.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Testbench |
 |---|---|---|---|---|---|---|---|
-| gain, +300 mV / -300 mV of electrode offset (dB) | 39.5 to 40.5 | 40.36 / 39.62 | 41.63 / 39.83 | 41.66 / 39.44 | 39.99 / 39.63 | 39.87 / 39.65 | servo |
-| output DC after FAST, at the input, worse offset (uV) | 20 or less | 1272 | 958 | 1426 | 1304 | 1333 | servo |
-| settling to 1 mV after a 300 mV step, FAST high (ms) | 5 or less | 5.4 | no value | 5.6 | 5.2 | 5.6 | settle |
-| high-pass corner, FAST low (Hz) | 0.5 or less | 0.261 | 0.200 | 0.234 | 0.290 | 0.385 | model |
+| gain, +300 mV / -300 mV of electrode offset (dB) | 39.5 to 40.5 | 39.52 / 39.79 | 39.69 / 40.21 | 40.95 / 40.73 | 39.89 / 39.95 | 39.78 / 39.75 | servo |
+| output DC after FAST, at the input, +300 / -300 mV (uV) | 20 or less | 11.5 / 13.7 | 62.0 / 91.4 | 101.8 / 103.2 | 4.6 / 6.6 | 4.5 / 7.0 | servo |
+| settling to 1 mV after a 300 mV step, FAST high (ms) | 5 or less | 5.4 | 5.8 | 4.8 | 5.4 | 5.6 | settle |
+| high-pass corner, FAST low (Hz) | 0.5 or less | 0.260 | 0.200 | 0.232 | 0.290 | 0.381 | model |
 | fine loop phase margin, FAST low (deg) | 60 or more | 90.0 | 90.0 | 90.0 | 90.0 | 90.0 | model |
-| fine loop phase margin, FAST high (deg) | 60 or more | 82.6 | 83.5 | 81.6 | 84.1 | 83.3 | model |
-| fine loop crossover, FAST high (Hz) | | 167 | 118 | 149 | 173 | 191 | model |
+| fine loop phase margin, FAST high (deg) | 60 or more | 82.6 | 84.0 | 81.6 | 84.2 | 83.3 | model |
+| fine loop crossover, FAST high (Hz) | | 167 | 109 | 149 | 172 | 191 | model |
 | integrator's baseband noise, input-referred (nV/rtHz) | | 8.1 | 6.6 | 8.0 | 8.5 | 10.9 | noise |
 
-The gain holds at tt, ff_cold and ff_hot for both offsets and misses at ss_cold and ss_hot at +300 mV, and
-the output's DC after FAST is released misses its 20 uV at every corner. At +/-300 mV every chopper edge
-still swings the OTA outputs by about 0.56 V, the fine loop is still ramping when FAST is released, and the
-output then moves by about 130 mV. At ss_cold the settling record was still moving in its last 2 ms, so it
-gives no value. These rows stand open in `signoff/pending`, and `doc/design_notes.md` records the attempts.
-With code zero and no electrode offset, the servo holds the residual offset at 8.8 uV or less over 10
+The gain holds at every corner but ss_hot, and the output's DC after FAST is released holds its 20 uV at
+tt, ff_cold and ff_hot. At ss_hot the OTA inputs' common mode is pumped to about 766 mV during the run and
+the output keeps about 10 mV of DC whose sign follows the code; at ss_cold the DC reaches 91 uV. The
+settling with FAST high takes 4.8 to 5.8 ms against 5 ms. These rows stand open in `signoff/pending`, and
+`doc/design_notes.md` records the attempts. With code zero and no electrode offset, the servo holds the residual offset at 11.4 uV or less over 10
 mismatch samples at every corner (table above).
 
 `make servo-records` runs the model's long records of the fine loop at tt and ss_cold into

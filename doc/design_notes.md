@@ -309,12 +309,19 @@ ff_cold read 28.1 uV, because the channel's own power-up transient still moves t
 testbenches therefore keep the 10 Mohm hold without nodesets, which met the row in 49 of 50 samples (at most
 8.83 uV), and the sample at ss_cold without an operating point stood open in `signoff/pending`.
 That sample's operating point failed in every stepping method, with every node voltage NaN at the end. The
-hold was a behavioural source, `i = v * (time < 1u ? 100n : 0)`. Run alone, the same deck converged with a
-plain 10 Mohm resistor in its place through ngspice's dynamic gmin stepping, while the behavioural source
+hold was a behavioural source, `i = v * (time < 1u ? 100n : 0)`. Run by hand (without signoff's start-up
+file, see below), the same deck converged with a plain 10 Mohm resistor in its place through ngspice's dynamic gmin stepping, while the behavioural source
 needed source stepping, which converged or not with the length of the run (a 20 us run converged, the 7 ms
 run did not). The hold is now a plain resistor, and each transient stops at 1 us, alters both resistors to
 1e30 ohm and resumes. `signoff sim signoff/pemca.toml offset --samples 10` then met the row in all 50
 samples, at most 8.82 uV (ff_hot sample 6), 6.12 uV in the sample at ss_cold that had failed.
+With the FAST steering (below, "VCM moved when FAST was released"), the spec check of commit e86b2d7 found one sample at ss_cold
+(208 uV) and, after one more sink, `signoff sim` found one at ss_hot (20.6 uV) whose operating point failed
+in every stepping method; ngspice's transient fallback then left both integrator outputs near 1.3 V. The
+same deck converged in dynamic gmin stepping when run by hand without signoff's start-up file, which sets
+`ngbehavior=hsa`; with that file it failed as in sign-off, so by-hand checks of convergence use it. A
+1 Mohm resistor from each integrator output to the bench's 0.7 V source, altered away at 1 us with the
+other holds, let the sample at ss_hot converge in dynamic gmin stepping with the same state as before.
 
 **Integrator's common-mode sense held a wrong DC.** The first sense node sat on two MIM units from each
 output and on strings of anti-parallel diode-connected PMOS devices for DC. Near zero bias the strings pass
@@ -346,7 +353,8 @@ units, and VCM comes through 10 kohm (PEMCA channel architecture, "Ports"). The 
 and VSS, so its charge follows VCM: 2.9 mV of 0.7 V is 0.4 % of 300 mV, 1.2 mV at the input. The same deck
 with VCM driven through 1 ohm moved by 2.3 mV. The fingers now stay on and are steered, through the replica
 while FAST is high and through four dummy units of the replica's size from VCM while it is low, so VCM
-carries the same current in both states, at the cost of 360 nA of supply current with FAST low (attempt 4).
+carries the same current in both states. VCM now carries the fingers' current, about 290 nA, with FAST low too
+(attempt 4); the supply current from VDD does not change, because the fingers draw from VCM.
 
 **Servo runs after the VCM fix.** With the steered fingers and the servo testbench cut to 17 ms, with a
 window of one tone period from 3 ms after the release of FAST at 4 ms, `signoff sim signoff/pemca.toml servo`
@@ -407,9 +415,11 @@ attempt the output's chopper-period means carry a bump of about 9 mV near 3.6 ms
 the integrator follows, and its source in the main path was not found. The row stays in
 `signoff/pending`.
 
-**Solver.** The transient testbenches (tone, offset, startup, servo, settle) ask for ngspice's KLU solver,
-which ran the same 6 ms servo deck in 24 s against 36 s for Sparse, with the output 0.7 mV apart at the
-end of a 120 mV step. The noise testbenches keep Sparse, because KLU breaks .noise.
+**Solver.** The transient testbenches (tone, offset, startup, servo, settle) ask for ngspice's KLU solver.
+Run by hand side by side, a 6 ms servo deck at tt took 24 s with KLU, and the same deck with VCM driven
+through 1 ohm took 36 s with Sparse; with Sparse and KLU the deck's output after a 120 mV step ended 0.7 mV
+apart; the tone deck at ss_cold read
+40.02 dB with KLU and 40.11 dB with Sparse. The noise testbenches keep Sparse, because KLU breaks .noise.
 
 **DAC bit 0 slow.** A 0.42 um transmission gate for bit 0 settled in about 70 ns at ss_cold, against about
 20 ns for the other groups, because of the narrow-width threshold shift. Its gate is 0.84 um, as for bit 1.

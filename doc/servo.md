@@ -56,7 +56,7 @@ pair compares it with VCM and feeds the difference into the input pair's tail. A
 sensed common mode pulls both driver gates down while it is below about 0.5 V. Without it, outputs that start low pull both summing nodes down through C_int, the NMOS pair turns
 off, and the integrator stays latched.
 
-FAST high adds four 25 nA fingers to the replica current, which lowers R_int 520 to 680 times, so the loop
+FAST high adds four 25 nA fingers to the replica current, which lowers R_int 530 to 690 times, so the loop
 settles in milliseconds. The fingers never switch off: with FAST low they are steered into four dummy units
 of the replica's size, also from VCM, so the channel draws the same current from VCM in both states. The
 coarse DAC's charge follows VCM, which comes through 10 kohm, and the 2.9 mV that the switched fingers moved
@@ -76,25 +76,25 @@ VBN is the gate of the 2/20 um IBIAS diode in `pemca_bias`, so the integrator is
 ## Block figures
 
 The figures below are the block figures that the model testbench measures at each corner from the
-schematic of the servo blocks, in the CI run of commit cf1f9eb (`signoff run signoff/pemca.toml`, bench
-`model`). R_int comes from the current into the integrator at 1 Hz, C_int from its output, the amplifier's
+schematic of the servo blocks, in `signoff run signoff/pemca.toml --only spec` on commit e86b2d7 (bench
+`model`; the final design adds one 368 pA sink on a dummy node of the FAST steering). R_int comes from the current into the integrator at 1 Hz, C_int from its output, the amplifier's
 gain and unity-gain frequency from a single-pole fit at 1 mHz and 5 kHz, the DAC step from the current of
 all 93 DAC units into a held GP at 5 kHz, and the margins and corner from the loop gain of these figures with
 the filter and the droop of Rf.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| R_int, FAST low (Gohm) | 26.0 | 30.1 | 25.8 | 26.5 | 20.0 |
-| R_int, FAST high (Mohm) | 38.2 | 48.5 | 37.8 | 42.5 | 38.2 |
+| R_int, FAST low (Gohm) | 26.1 | 30.2 | 26.1 | 26.5 | 20.2 |
+| R_int, FAST high (Mohm) | 38.4 | 52.9 | 37.9 | 42.7 | 38.3 |
 | C_int (pF) | 23.6 | 26.5 | 26.5 | 20.9 | 20.9 |
 | integrator amplifier gain (dB) | 76.7 | 77.2 | 77.0 | 76.4 | 76.1 |
 | integrator amplifier unity-gain frequency (kHz) | 90.8 | 84.4 | 70.4 | 114.6 | 94.6 |
 | one DAC step (fF a side) | 618 | 702 | 702 | 540 | 540 |
 | electrode offset of one DAC step (mV) | 10.39 | 10.39 | 10.39 | 10.39 | 10.39 |
-| high-pass corner, FAST low (Hz) | 0.261 | 0.200 | 0.234 | 0.290 | 0.385 |
-| crossover, FAST high (Hz) | 167 | 118 | 149 | 173 | 191 |
+| high-pass corner, FAST low (Hz) | 0.260 | 0.200 | 0.232 | 0.290 | 0.381 |
+| crossover, FAST high (Hz) | 167 | 109 | 149 | 172 | 191 |
 | phase margin, FAST low (deg) | 90.0 | 90.0 | 90.0 | 90.0 | 90.0 |
-| phase margin, FAST high (deg) | 82.6 | 83.5 | 81.6 | 84.1 | 83.3 |
+| phase margin, FAST high (deg) | 82.6 | 84.0 | 81.6 | 84.2 | 83.3 |
 
 The integrator testbench alone (`signoff sim benches/records.toml dsl --corner CORNER`, schematic) was run
 before the common-mode sense became resistive. It gave an output swing of 629 to 642 mV a side with at least
