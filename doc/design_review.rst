@@ -300,8 +300,9 @@ round of the plan's servo loop, and rows 29 to 32 from the servo's runs.
      - high
      - The fingers stay on and are steered into four dummy units from VCM while FAST is low, so VCM carries
        the same current in both states, and FAST stays high for 6 ms in the servo testbench. The output's
-       DC then meets 20 uV at tt, ff_cold and ff_hot; ss_cold and ss_hot still miss (up to 103 uV, with the
-       OTA inputs' common mode pumped to 766 mV at ss_hot), and the rows stand in ``signoff/pending``.
+       DC then meets 20 uV at tt, ff_cold and ff_hot; ss_cold and ss_hot still miss (up to 208 uV in the CI
+       run of commit c76f428, with the OTA inputs' common mode pumped to 766 mV at ss_hot), and the rows
+       stand in ``signoff/pending``.
      - The rows ``servo_output_dc`` and ``servo_gain`` at every corner and both offsets.
    * - 33
      - An operating point that fails in every stepping method still leaves node voltages, and ngspice runs

@@ -34,7 +34,7 @@ code zero except the servo's own rows.
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Testbench | Netlist |
 |---|---|---|---|---|---|---|---|---|
 | gain at 100 Hz (dB) | 39.5 to 40.5 | 39.97 | 40.05 | 40.00 | 39.89 | 39.80 | tone | extracted core |
-| model against transistors (dB) | 0.3 or less | 0.102 | 0.230 | 0.167 | 0.005 | 0.094 | model | model and extracted core |
+| model against transistors (dB) | 0.3 or less | 0.102 | 0.231 | 0.167 | 0.006 | 0.094 | model | model and extracted core |
 | input noise, 0.5 to 150 Hz (nV/rtHz) | 40 or less | 33.2 | 32.6 | 35.5 | 32.0 | 35.7 | noise | extracted core |
 | of it, the servo integrator at baseband (nV/rtHz) | | 8.1 | 6.6 | 8.0 | 8.5 | 10.9 | noise | extracted core |
 | residual offset, worst of 10 samples (uV) | 20 or less | 6.99 | 6.49 | 6.77 | 7.42 | 11.35 | offset | extracted core |
@@ -45,22 +45,19 @@ code zero except the servo's own rows.
 | common-mode phase margin (deg) | 60 or more | 75.6 | 77.6 | 77.6 | 74.0 | 76.9 | loop | extracted core |
 | input common-mode error after start-up (mV) | 10 or less | 3.79 | 3.72 | 3.05 | 5.01 | 3.32 | startup | extracted core |
 | supply current (uA) | 120 or less, tt | 93.8 | 94.5 | 94.7 | 92.9 | 93.0 | tone | extracted core |
-| gain on +300 / -300 mV of electrode offset (dB) | 39.5 to 40.5 | 39.52 / 39.79 | 39.69 / 40.21 | 40.95 / 40.73 | 39.89 / 39.95 | 39.78 / 39.75 | servo | extracted core |
-| output DC after FAST, at the input, +300 / -300 mV (uV) | 20 or less | 11.5 / 13.7 | 62.0 / 91.4 | 101.8 / 103.2 | 4.6 / 6.6 | 4.5 / 7.0 | servo | extracted core |
-| settling after a 300 mV step, FAST high (ms) | 5 or less | 5.4 | 5.8 | 4.8 | 5.4 | 5.6 | settle | extracted core |
+| gain on +300 / -300 mV of electrode offset (dB) | 39.5 to 40.5 | 39.52 / 39.81 | 39.28 / 40.10 | 40.96 / 40.72 | 39.89 / 39.93 | 39.79 / 39.75 | servo | extracted core |
+| output DC after FAST, at the input, +300 / -300 mV (uV) | 20 or less | 8.2 / 19.9 | 208.0 / 184.4 | 100.1 / 100.0 | 3.0 / 6.3 | 4.5 / 6.9 | servo | extracted core |
+| settling after a 300 mV step, FAST high (ms) | 5 or less | 5.4 | 5.8 | 4.6 | 5.2 | 5.6 | settle | extracted core |
 | fine loop phase margin, FAST low / high (deg) | 60 or more | 90.0 / 82.6 | 90.0 / 84.0 | 90.0 / 81.6 | 90.0 / 84.2 | 90.0 / 83.3 | model | model, block figures of the schematic |
 | fine loop high-pass corner (Hz) | 0.5 or less | 0.260 | 0.200 | 0.232 | 0.290 | 0.381 | model | model, block figures of the schematic |
 
-The figures come from `signoff run signoff/pemca.toml --only spec` on commit e86b2d7, whose design differs
-from this one by one 368 pA sink in `pemca_dsl` that keeps a dummy node of the FAST steering from floating, and whose
-transient testbenches lacked the 1 Mohm common-mode hold of the integrator's operating point,
-except the offset row, which comes from `signoff sim signoff/pemca.toml offset --samples 10` on this design
-(in e86b2d7 one sample at ss_cold read 208 uV from an operating point that only the transient fallback
-found). The supply current is judged at tt alone.
+The figures come from the CI run of commit c76f428 (`.ci/run` on a clean clone, `signoff run
+signoff/pemca.toml`), whose design and testbenches this tree has. The supply current is judged at tt alone.
 
-The electrode offset servo cancels +/-300 mV within the gain row at every corner but ss_hot, and holds the
-output's DC after FAST within 20 uV at tt, ff_cold and ff_hot; at ss_cold the DC and at ss_hot both rows
-miss, and the settling with FAST high takes 4.8 to 5.8 ms against 5 ms. These rows stand open in
+The electrode offset servo cancels +/-300 mV within the gain row at tt, ff_cold and ff_hot and at -300 mV
+at ss_cold, and holds the output's DC after FAST within 20 uV at tt, ff_cold and ff_hot; at ss_cold and
+ss_hot the DC misses (up to 208 uV) and so does the gain at ss_hot and at +300 mV at ss_cold, and the
+settling with FAST high takes 4.6 to 5.8 ms against 5 ms. These rows stand open in
 `signoff/pending`, and `doc/design_notes.md` records the attempts. The servo fault (`dac_sign_swapped`)
 stands open with them, because signoff judges a fault only on a row that passes without it. The stretch goal on noise (30 nV/rtHz)
 is missed at every corner, because the 95 DAC and fine units on each OTA input raise its noise factor, as

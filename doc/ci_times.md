@@ -1,7 +1,7 @@
 # Testbench run times
 
-The figures below come from runs on this machine (8 cores). The whole of `.ci/run` on the final design was
-not timed when this table was written.
+The figures below come from runs on this machine (8 cores), each `.ci/run` on a clean clone with an
+environment of PATH and PDK_ROOT and an empty home.
 
 | Part | Commit | Wall time (s) |
 |---|---|---|
@@ -9,14 +9,20 @@ not timed when this table was written.
 | `signoff run signoff/pemca.toml`, spec check, Sparse solver, 30 ms servo runs (CI run) | cf1f9eb | 1362 |
 | `signoff run signoff/pemca.toml`, faults check (CI run) | 8a33df8 | 1648 |
 | `signoff run signoff/pemca.toml`, whole (the same CI run) | 8a33df8 | 3075 |
-| `signoff run signoff/pemca.toml --only spec`, KLU for the transients, 19 ms servo runs | e86b2d7 | 1377 |
-| `signoff run signoff/pemca_core.toml`, whole | fb5f20e | 19 |
+| `signoff run signoff/pemca.toml --only spec` by hand, with other simulations running | e86b2d7 | 1377 |
+| unit tests, with the first set-up of their environment (CI run) | c76f428 | 67 |
+| `signoff run signoff/pemca.toml`, spec check (CI run) | c76f428 | 1104 |
+| `signoff run signoff/pemca.toml`, faults check (CI run) | c76f428 | 763 |
+| `signoff run signoff/pemca.toml`, whole (CI run) | c76f428 | 1868 |
+| `signoff run signoff/pemca_core.toml`, whole (CI run) | c76f428 | 6 |
+| `.ci/run`, whole | c76f428 | 1950 |
 
 In the spec check of e86b2d7 the runs took, summed over corners and samples with eight runs at a time:
 offset 2400 s (50 runs), startup 2218 s (5 runs of 80 ms, the longest 696 s), model 1753 s (5 runs, each
 the tone, noise, offset and parameter decks one after the other), servo 1496 s (10 runs), tone 1018 s,
-loop_mm 874 s, settle 386 s, loop 220 s, noise 210 s and the dead-time runs 57 s. KLU and the shorter
-servo runs did not shorten the spec check (1377 s against 1362 s). The faults check reruns the rows that
+loop_mm 874 s, settle 386 s, loop 220 s, noise 210 s and the dead-time runs 57 s, while other simulations
+shared the machine. The faults check reruns the rows that
 its faults name, with and without each fault: model_gain_own (the model testbench at five corners),
-dead_time_12 and servo_gain (ten servo runs). The whole of `.ci/run` therefore takes about 45 minutes or
-more, over the 30 minutes that CI aims at.
+dead_time_12 and servo_gain (ten servo runs). The whole of `.ci/run` took 32.5 minutes in the CI run of
+c76f428, over the 30 minutes that CI aims at; its spec check took 1104 s, against 1362 s in the CI run of
+cf1f9eb with Sparse and 30 ms servo runs, and its faults check 763 s, against 1648 s.

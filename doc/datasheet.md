@@ -51,11 +51,9 @@ low.
 Every figure below is a simulation. "Extracted core" means that the drawn clock generator and both chopper
 quads are extracted from their layouts and the other four blocks are simulated from their schematics with
 estimated wire loads. "Model" means the real-number model of `doc/model.md`. Each figure comes from
-`signoff run signoff/pemca.toml --only spec` on commit e86b2d7, whose design differs from this one by one
-368 pA sink in `pemca_dsl` that keeps a dummy node of the FAST steering from floating, and whose
-transient testbenches lacked the 1 Mohm common-mode hold of the integrator's operating point, with the testbench
-named in the table; the offset comes from `signoff sim signoff/pemca.toml offset --samples 10` on this
-design and gives the worst of ten fixed-seed mismatch samples. The noise is
+the CI run of commit c76f428 (`signoff run signoff/pemca.toml` in `.ci/run` on a clean clone), whose
+design and testbenches this tree has, with the testbench named in the table. The offset gives the worst of
+ten fixed-seed mismatch samples. The noise is
 a .noise estimate with the clock held in phase 1, folded from 5 kHz and its odd harmonics up to the 15th
 into 0.5 to 150 Hz, because ngspice has no periodic noise analysis. `signoff run signoff/pemca.toml`
 judges the same rows in CI.
@@ -63,7 +61,7 @@ judges the same rows in CI.
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Testbench | Netlist |
 |---|---|---|---|---|---|---|---|---|
 | gain at 100 Hz (dB) | 39.5 to 40.5 | 39.97 | 40.05 | 40.00 | 39.89 | 39.80 | tone | extracted core |
-| model against transistors (dB) | 0.3 or less | 0.102 | 0.230 | 0.167 | 0.005 | 0.094 | model | model and extracted core |
+| model against transistors (dB) | 0.3 or less | 0.102 | 0.231 | 0.167 | 0.006 | 0.094 | model | model and extracted core |
 | input noise, 0.5 to 150 Hz (nV/rtHz) | 40 or less | 33.2 | 32.6 | 35.5 | 32.0 | 35.7 | noise | extracted core |
 | of it, the servo integrator at baseband (nV/rtHz) | | 8.1 | 6.6 | 8.0 | 8.5 | 10.9 | noise | extracted core |
 | residual offset, worst of 10 samples (uV) | 20 or less | 6.99 | 6.49 | 6.77 | 7.42 | 11.35 | offset | extracted core |
@@ -74,9 +72,9 @@ judges the same rows in CI.
 | common-mode phase margin (deg) | 60 or more | 75.6 | 77.6 | 77.6 | 74.0 | 76.9 | loop | extracted core |
 | input common-mode error after start-up (mV) | 10 or less | 3.79 | 3.72 | 3.05 | 5.01 | 3.32 | startup | extracted core |
 | supply current (uA) | 120 or less, tt | 93.8 | 94.5 | 94.7 | 92.9 | 93.0 | tone | extracted core |
-| gain on +300 / -300 mV of electrode offset (dB) | 39.5 to 40.5 | 39.52 / 39.79 | 39.69 / 40.21 | 40.95 / 40.73 | 39.89 / 39.95 | 39.78 / 39.75 | servo | extracted core |
-| output DC after FAST, at the input, +300 / -300 mV (uV) | 20 or less | 11.5 / 13.7 | 62.0 / 91.4 | 101.8 / 103.2 | 4.6 / 6.6 | 4.5 / 7.0 | servo | extracted core |
-| settling after a 300 mV step, FAST high (ms) | 5 or less | 5.4 | 5.8 | 4.8 | 5.4 | 5.6 | settle | extracted core |
+| gain on +300 / -300 mV of electrode offset (dB) | 39.5 to 40.5 | 39.52 / 39.81 | 39.28 / 40.10 | 40.96 / 40.72 | 39.89 / 39.93 | 39.79 / 39.75 | servo | extracted core |
+| output DC after FAST, at the input, +300 / -300 mV (uV) | 20 or less | 8.2 / 19.9 | 208.0 / 184.4 | 100.1 / 100.0 | 3.0 / 6.3 | 4.5 / 6.9 | servo | extracted core |
+| settling after a 300 mV step, FAST high (ms) | 5 or less | 5.4 | 5.8 | 4.6 | 5.2 | 5.6 | settle | extracted core |
 | fine loop phase margin, FAST low / high (deg) | 60 or more | 90.0 / 82.6 | 90.0 / 84.0 | 90.0 / 81.6 | 90.0 / 84.2 | 90.0 / 83.3 | model | model, block figures of the schematic |
 | fine loop high-pass corner (Hz) | 0.5 or less | 0.260 | 0.200 | 0.232 | 0.290 | 0.381 | model | model, block figures of the schematic |
 
@@ -195,26 +193,26 @@ Releasing FAST while a signal is present freezes the part of the signal that the
 fast loop was tracking as DC at the output, which the slow loop then removes with its time constant of
 about 0.6 s, so release FAST with the electrodes quiet where you can.
 
-The rows of the servo, over the corners, are simulations of the channel with the extracted core in
-`signoff run signoff/pemca.toml --only spec` on commit e86b2d7, except the margins and the corner, which come from
+The rows of the servo, over the corners, are simulations of the channel with the extracted core in the
+CI run of commit c76f428, except the margins and the corner, which come from
 the block figures that the model testbench measures from the schematic of the servo blocks.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Testbench |
 |---|---|---|---|---|---|---|---|
-| gain, +300 mV / -300 mV of electrode offset (dB) | 39.5 to 40.5 | 39.52 / 39.79 | 39.69 / 40.21 | 40.95 / 40.73 | 39.89 / 39.95 | 39.78 / 39.75 | servo |
-| output DC after FAST, at the input, +300 / -300 mV (uV) | 20 or less | 11.5 / 13.7 | 62.0 / 91.4 | 101.8 / 103.2 | 4.6 / 6.6 | 4.5 / 7.0 | servo |
-| settling to 1 mV after a 300 mV step, FAST high (ms) | 5 or less | 5.4 | 5.8 | 4.8 | 5.4 | 5.6 | settle |
+| gain, +300 mV / -300 mV of electrode offset (dB) | 39.5 to 40.5 | 39.52 / 39.81 | 39.28 / 40.10 | 40.96 / 40.72 | 39.89 / 39.93 | 39.79 / 39.75 | servo |
+| output DC after FAST, at the input, +300 / -300 mV (uV) | 20 or less | 8.2 / 19.9 | 208.0 / 184.4 | 100.1 / 100.0 | 3.0 / 6.3 | 4.5 / 6.9 | servo |
+| settling to 1 mV after a 300 mV step, FAST high (ms) | 5 or less | 5.4 | 5.8 | 4.6 | 5.2 | 5.6 | settle |
 | high-pass corner, FAST low (Hz) | 0.5 or less | 0.260 | 0.200 | 0.232 | 0.290 | 0.381 | model |
 | fine loop phase margin, FAST low (deg) | 60 or more | 90.0 | 90.0 | 90.0 | 90.0 | 90.0 | model |
 | fine loop phase margin, FAST high (deg) | 60 or more | 82.6 | 84.0 | 81.6 | 84.2 | 83.3 | model |
 | fine loop crossover, FAST high (Hz) | | 167 | 109 | 149 | 172 | 191 | model |
 | integrator's baseband noise, input-referred (nV/rtHz) | | 8.1 | 6.6 | 8.0 | 8.5 | 10.9 | noise |
 
-The gain holds at every corner but ss_hot, and the output's DC after FAST is released holds its 20 uV at
-tt, ff_cold and ff_hot. At ss_hot the OTA inputs' common mode is pumped to about 766 mV during the run and
-the output keeps about 10 mV of DC whose sign follows the code; at ss_cold the DC reaches 91 uV. The
-settling with FAST high takes 4.8 to 5.8 ms against 5 ms. These rows stand open in `signoff/pending`, and
-`doc/design_notes.md` records the attempts. With code zero and no electrode offset, the servo holds the residual offset at 11.4 uV or less over 10
+The gain holds at tt, ff_cold and ff_hot and at -300 mV at ss_cold, and the output's DC after FAST is
+released holds its 20 uV at tt, ff_cold and ff_hot. At ss_hot the OTA inputs' common mode is pumped to about
+766 mV during the run and the output keeps about 10 mV of DC whose sign follows the code; at ss_cold the DC
+reaches 208 uV. The settling with FAST high takes 4.6 to 5.8 ms against 5 ms. These rows stand open in
+`signoff/pending`, and `doc/design_notes.md` records the attempts. With code zero and no electrode offset, the servo holds the residual offset at 11.4 uV or less over 10
 mismatch samples at every corner (table above).
 
 `make servo-records` runs the model's long records of the fine loop at tt and ss_cold into

@@ -372,6 +372,13 @@ ff_cold and ff_hot (the settling row reads 5.4 and 5.6 ms there), FAST now stays
 
 The longer FAST meets both rows at tt, ff_cold and ff_hot, and the gain at ss_cold, but the output's DC at
 ss_cold grew from 26 to 91 uV; why it grows with the longer FAST was not found.
+With the 1 Mohm common-mode hold of the operating point (section "Integrator state of the operating point"),
+the CI run of commit c76f428 gave 39.52 / 39.81, 39.28 / 40.10, 40.96 / 40.72, 39.89 / 39.93 and
+39.79 / 39.75 dB and 8.2 / 19.9, 208.0 / 184.4, 100.1 / 100.0, 3.0 / 6.3 and 4.5 / 6.9 uV (tt, ss_cold,
+ss_hot, ff_cold, ff_hot; +300 / -300 mV): the hold, gone at 1 us, still changed the start of the runs at
+ss_cold enough to double its output DC and take its gain at +300 mV out of the row. The servo rows at
+ss_cold and ss_hot therefore depend on how the run starts, which points at a slow state in the channel that
+FAST does not settle; it was not found.
 At ss_hot the OTA inputs' common mode is pumped about 65 mV above VCM during the run and still rising at
 its end, and the output holds about 10 mV of DC whose sign follows the code's. The likely cause, not
 isolated in these runs, is the chopper edges' spikes through the Rf strings, which conduct exponentially

@@ -76,8 +76,8 @@ VBN is the gate of the 2/20 um IBIAS diode in `pemca_bias`, so the integrator is
 ## Block figures
 
 The figures below are the block figures that the model testbench measures at each corner from the
-schematic of the servo blocks, in `signoff run signoff/pemca.toml --only spec` on commit e86b2d7 (bench
-`model`; the final design adds one 368 pA sink on a dummy node of the FAST steering). R_int comes from the current into the integrator at 1 Hz, C_int from its output, the amplifier's
+schematic of the servo blocks, in the CI run of commit c76f428 (`signoff run signoff/pemca.toml`, bench
+`model`). R_int comes from the current into the integrator at 1 Hz, C_int from its output, the amplifier's
 gain and unity-gain frequency from a single-pole fit at 1 mHz and 5 kHz, the DAC step from the current of
 all 93 DAC units into a held GP at 5 kHz, and the margins and corner from the loop gain of these figures with
 the filter and the droop of Rf.
