@@ -52,9 +52,7 @@ code zero except the servo's own rows.
 | fine loop high-pass corner (Hz) | 0.5 or less | 0.260 | 0.200 | 0.232 | 0.290 | 0.381 | model | model, block figures of the schematic |
 
 The figures come from the CI run of commit c76f428 (`.ci/run` on a clean clone, `signoff run
-signoff/pemca.toml`), whose design and testbenches this tree has, but for the loop testbench's integrator
-hold (10 Mohm now, 1 Tohm then; `signoff sim` of the loop rows gives the same figures, design notes,
-"Integrator railed in the loop testbench"). The supply current is judged at tt alone.
+signoff/pemca.toml`), whose design and testbenches this tree has. The supply current is judged at tt alone.
 
 The electrode offset servo cancels +/-300 mV within the gain row at tt, ff_cold and ff_hot and at -300 mV
 at ss_cold, and holds the output's DC after FAST within 20 uV at tt, ff_cold and ff_hot; at ss_cold and

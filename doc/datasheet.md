@@ -52,8 +52,7 @@ Every figure below is a simulation. "Extracted core" means that the drawn clock 
 quads are extracted from their layouts and the other four blocks are simulated from their schematics with
 estimated wire loads. "Model" means the real-number model of `doc/model.md`. Each figure comes from
 the CI run of commit c76f428 (`signoff run signoff/pemca.toml` in `.ci/run` on a clean clone), whose
-design and testbenches this tree has, but for the loop testbench's integrator hold (10 Mohm now, 1 Tohm
-then; `signoff sim` of the loop rows gives the same figures), with the testbench named in the table. The offset gives the worst of
+design and testbenches this tree has, with the testbench named in the table. The offset gives the worst of
 ten fixed-seed mismatch samples. The noise is
 a .noise estimate with the clock held in phase 1, folded from 5 kHz and its odd harmonics up to the 15th
 into 0.5 to 150 Hz, because ngspice has no periodic noise analysis. `signoff run signoff/pemca.toml`
