@@ -34,15 +34,12 @@ Xchout vdd 0 p1 p1b p2 p2b op on dp dn pemca_chop
 Xlpf 0 dp dn outp outn pemca_lpf
 Xbias vdd 0 en ibias vcm vbp vbpc vbnc vbn vpr pemca_bias
 
-* servo at code zero with FAST low, the integrator held by a 10 Mohm bench resistor across each C_int
-* A 1 Tohm hold gave the integrator a DC gain near 38 over R_int, which took the OTA's unchopped offset
-* of a mismatch sample to the integrator's outputs: up to -1.19 V differential, one output near VSS,
-* at ss_cold. 10 Mohm leaves a gain of 4e-4 and the outputs at their offset.
+* servo at code zero with FAST low, the integrator held by a 1 Tohm bench resistor across each C_int
 Xdac vdd 0 vcm p1 p2 0 0 0 0 0 0 dp4 dp3 dp2 dp1 dp0 dn4 dn3 dn2 dn1 dn0 pemca_dac
 Xdsl vdd 0 vcm vbn 0 outp outn sp sn pemca_dsl
 Xchds vdd 0 p1 p1b p2 p2b sp sn fp fn pemca_chop
-Rholdp sp xdsl.vgp 10meg
-Rholdn sn xdsl.vgn 10meg
+Rholdp sp xdsl.vgp 1T
+Rholdn sn xdsl.vgn 1T
 Cadcp outp 0 2p
 Cadcn outn 0 2p
 

@@ -262,9 +262,8 @@ round of the plan's servo loop, and rows 29 to 32 from the servo's runs.
      - The integrator has no DC path, so an operating point leaves it at a rail, and a railed integrator
        gives the offset, loop and noise figures of the wrong circuit (finding 18).
      - medium
-     - Every ``.op``, ``.ac`` and ``.noise`` holds each C_int with a bench resistor: 1 Tohm in the noise
-       testbench, 10 Mohm in the loop testbench (1 Tohm let the OTA's offset rail the integrator in mismatch
-       samples), 1 Gohm for the FAST-high block run. The channel's transients hold each C_int with a 10 Mohm bench resistor and each
+     - Every ``.op``, ``.ac`` and ``.noise`` holds each C_int with a 1 Tohm bench resistor (1 Gohm for the
+       FAST-high block run). The channel's transients hold each C_int with a 10 Mohm bench resistor and each
        integrator output with 1 Mohm to the bench's 0.7 V source; each run stops at 1 us, alters these
        resistors to 1e30 ohm and resumes. A behavioural conductance in their
        place left one offset sample at ss_cold without an operating point, and nodesets or a start from the

@@ -323,14 +323,6 @@ same deck converged in dynamic gmin stepping when run by hand without signoff's 
 1 Mohm resistor from each integrator output to the bench's 0.7 V source, altered away at 1 us with the
 other holds, let the sample at ss_hot converge in dynamic gmin stepping with the same state as before.
 
-**Integrator railed in the loop testbench.** The loop testbench held each C_int with 1 Tohm in its .op and
-.ac, which gave the integrator a DC gain near 38 over R_int. The OTA's offset, unchopped with the clock
-held, then reached the integrator's outputs: in the CI run of commit dd7de16 the mismatch samples printed
-`servo_vd_mv` from -1187 to +663 mV, one output near VSS at ss_cold sample 10. The hold there is now
-10 Mohm, and `signoff sim signoff/pemca.toml loop_mm --corner ss_cold --samples 10` printed -0.29 to
-+0.62 mV with the same margins, output common mode and CMFB currents as before (141.3 to 141.8 and 76.0
-to 80.0 degrees, 720 to 771 mV); `loop` at every corner and electrode case gave the CI run's figures.
-
 **Integrator's common-mode sense held a wrong DC.** The first sense node sat on two MIM units from each
 output and on strings of anti-parallel diode-connected PMOS devices for DC. Near zero bias the strings pass
 picoamps, so a charge left on the MIM units in the first microseconds stayed for tens of milliseconds. At
