@@ -100,7 +100,8 @@ DATASHEET_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 DATASHEET_RUNS := $(foreach corner,$(DATASHEET_CORNERS),$(DATASHEET)/noise_budget_$(corner).txt) \
 	$(DATASHEET)/noise_quiet_tt.txt \
 	$(foreach corner,tt ss_cold,$(foreach vpp,1 5 10,$(DATASHEET)/range_$(vpp)mvpp_$(corner).txt)) \
-	$(foreach corner,tt ss_cold,$(foreach offset,0.5 1 2 3 5 10,$(DATASHEET)/offset_$(offset)mv_$(corner).txt))
+	$(foreach corner,tt ss_cold,$(foreach offset,0.5 1 2 3 5 10,$(DATASHEET)/offset_$(offset)mv_$(corner).txt)) \
+	$(DATASHEET)/servo_short_ss_hot.txt $(DATASHEET)/servo_100ms_ss_hot.txt
 
 # A record holds the command, what it printed and its exit status, so a failing run is recorded too.
 define datasheet_record
@@ -132,6 +133,14 @@ $(DATASHEET)/range_%.txt: FORCE
 
 $(DATASHEET)/offset_%.txt: FORCE
 	$(call datasheet_record,tone_range --corner $(word 2,$(subst mv_, ,$*)) --at offset_mv=$(word 1,$(subst mv_, ,$*)))
+
+# servo at +300 mV with 51 kohm in parallel with 47 nF, as in CI and over 100 ms, whose end shows where
+# the input common mode settles
+$(DATASHEET)/servo_short_%.txt: FORCE
+	$(call datasheet_record,servo --corner $* --at offset_mv=300 --at electrode=1)
+
+$(DATASHEET)/servo_100ms_%.txt: FORCE
+	$(call datasheet_record,servo --corner $* --at offset_mv=300 --at electrode=1 --at stop_ms=100)
 
 # plotting environment, kept apart so that make test installs only pytest and NumPy
 $(VENV)/.plot: $(VENV)/bin/python

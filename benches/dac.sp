@@ -1,4 +1,4 @@
-PEMCA coarse offset DAC bench
+PEMCA coarse offset DAC bench: one step and its sign
 
 .include ../blocks/pemca_bias.spice
 .include ../blocks/pemca_clkgen.spice
@@ -6,24 +6,18 @@ PEMCA coarse offset DAC bench
 .include ../blocks/pemca_cnet.spice
 .include ../blocks/pemca_dac.spice
 
-* electrode offset and the code for it
-* The code is the nearest whole step of the nominal 3 x 0.7 V/202, with the sign of the offset.
+* electrode offset
 .param offset_mv = 300
-.param step_mv = {3 * 700 / 202}
-.param code = {min(31, floor(abs(offset_mv) / step_mv + 0.5))}
-.param sign = {offset_mv >= 0 ? 1 : 0}
 
 * run selection
-* offset_on scales the applied offset, code_run picks code 0, one LSB of CSIGN high, or the code above
+* offset_on scales the applied offset, code_run is the magnitude code, with CSIGN high
 .param offset_on = 1
 .param code_run = 0
-.param code_now = {code_run == 2 ? code : code_run}
-.param sign_now = {code_run == 2 ? sign : 1}
-.param b4 = {floor(code_now / 16)}
-.param b3 = {floor(code_now / 8) - 2 * floor(code_now / 16)}
-.param b2 = {floor(code_now / 4) - 2 * floor(code_now / 8)}
-.param b1 = {floor(code_now / 2) - 2 * floor(code_now / 4)}
-.param b0 = {code_now - 2 * floor(code_now / 2)}
+.param b4 = {floor(code_run / 16)}
+.param b3 = {floor(code_run / 8) - 2 * floor(code_run / 16)}
+.param b2 = {floor(code_run / 4) - 2 * floor(code_run / 8)}
+.param b1 = {floor(code_run / 2) - 2 * floor(code_run / 4)}
+.param b0 = {code_run - 2 * floor(code_run / 2)}
 
 * supply, enable and bias current
 Vsup vsup 0 {vdd}
@@ -48,7 +42,7 @@ Relp elp inp 10k
 Reln eln inn 10k
 
 * code pins
-Vsign csign 0 {sign_now * vdd}
+Vsign csign 0 {vdd}
 Vc4 c4 0 {b4 * vdd}
 Vc3 c3 0 {b3 * vdd}
 Vc2 c2 0 {b2 * vdd}
@@ -59,7 +53,7 @@ Vc0 c0 0 {b0 * vdd}
 Xbias vdd 0 en ibias vcmbias vbp vbpc vbnc vbn vpr pemca_bias
 Xclk vdd 0 en clk p1 p1b p2 p2b pemca_clkgen
 Xchin vdd 0 p1 p1b p2 p2b inp inn cp cn pemca_chop
-Xcnet vdd 0 vcm vpr cp cn gp gn op on dp4 dp3 dp2 dp1 dp0 dn4 dn3 dn2 dn1 dn0 fp fn pemca_cnet
+Xcnet vdd 0 vcm vpr cp cn gp gn op on dp4 dp3 dp2 dp1 dp0 dn4 dn3 dn2 dn1 dn0 fp fn 0 vdd pemca_cnet
 Xdac vdd 0 vcm p1 p2 csign c4 c3 c2 c1 c0 dp4 dp3 dp2 dp1 dp0 dn4 dn3 dn2 dn1 dn0 pemca_dac
 
 * wire loads as in the channel
@@ -98,17 +92,16 @@ Rqn qn 0 1G
 set num_threads=1
 
 * offset alone at code 0
-* Each window of 100 us holds one edge. The last enters phase 1 at 4 ms, the one before phase 2.
-* The runs last 4 ms because the DAC loads VCM, which takes about 4 ms to settle through the
-* bench's 10 kohm and 100 nF.
+* Each window of 100 us holds one edge. The last enters phase 1 at 0.6 ms, the one before phase 2.
+* One step loads VCM with about 4 nA, 40 uV through the bench's 10 kohm, so 0.65 ms runs suffice.
 alterparam offset_on = 1
 alterparam code_run = 0
 reset
-tran 0.2u 4.05m 0 2u
+tran 0.2u 0.65m 0 2u
 let qdiff = (v(qp) - v(qn)) * 10n
-meas tran qa0 find qdiff at=3.85m
-meas tran qa1 find qdiff at=3.95m
-meas tran qa2 find qdiff at=4.05m
+meas tran qa0 find qdiff at=0.45m
+meas tran qa1 find qdiff at=0.55m
+meas tran qa2 find qdiff at=0.65m
 let offset_mv = (v(elp)[0] - v(eln)[0]) * 1000
 let qedge_pc = (qa2 - qa1) * 1e12
 let qper_mv = ((qa2 - qa1) - (qa1 - qa0)) / 2 / offset_mv
@@ -120,40 +113,23 @@ set qper = $&qper_mv
 set cin = $&cin_pf
 
 * one LSB of CSIGN high, no offset
+* The step is signed: a positive step cancels a positive electrode offset.
 alterparam offset_on = 0
 alterparam code_run = 1
 reset
-tran 0.2u 4.05m 0 2u
+tran 0.2u 0.65m 0 2u
 let qdiff = (v(qp) - v(qn)) * 10n
-meas tran qb0 find qdiff at=3.85m
-meas tran qb1 find qdiff at=3.95m
-meas tran qb2 find qdiff at=4.05m
+meas tran qb0 find qdiff at=0.45m
+meas tran qb1 find qdiff at=0.55m
+meas tran qb2 find qdiff at=0.65m
 let dac_step_mv = -((qb2 - qb1) - (qb1 - qb0)) / 2 / $qper
-set step = $&dac_step_mv
-
-* offset with its code, and the period before as a check that it repeats
-alterparam offset_on = 1
-alterparam code_run = 2
-reset
-tran 0.2u 4.05m 0 2u
-let qdiff = (v(qp) - v(qn)) * 10n
-meas tran qc0 find qdiff at=3.65m
-meas tran qc1 find qdiff at=3.75m
-meas tran qc2 find qdiff at=3.85m
-meas tran qc3 find qdiff at=3.95m
-meas tran qc4 find qdiff at=4.05m
-let residual_mv = ((qc4 - qc3) - (qc3 - qc2)) / 2 / $qper
-let previous_mv = ((qc2 - qc1) - (qc1 - qc0)) / 2 / $qper
-let repeat_mv = residual_mv - previous_mv
-meas tran vcm_v avg v(vcm) from=3.85m to=4.05m
+meas tran vcm_v avg v(vcm) from=0.45m to=0.65m
 
 * print the figures
 echo "code = $codeused"
 echo "qedge_pc = $qedge"
 echo "cin_pf = $cin"
-echo "dac_step_mv = $step"
-echo "residual_mv = $&residual_mv"
-echo "repeat_mv = $&repeat_mv"
+echo "dac_step_mv = $&dac_step_mv"
 .endc
 
 .end

@@ -28,7 +28,7 @@ Reln src inn {relec}
 * channel from its blocks, with probes after the OTA outputs
 Xclk vdd 0 en clk p1 p1b p2 p2b pemca_clkgen
 Xchin vdd 0 p1 p1b p2 p2b inp inn cp cn pemca_chop
-Xcnet vdd 0 vcm vpr cp cn gp gn op on dp4 dp3 dp2 dp1 dp0 dn4 dn3 dn2 dn1 dn0 fp fn pemca_cnet
+Xcnet vdd 0 vcm vpr cp cn gp gn op on dp4 dp3 dp2 dp1 dp0 dn4 dn3 dn2 dn1 dn0 fp fn 0 vdd pemca_cnet
 Xota vdd 0 vcm vbp vbpc vbnc vbn gp gn oap oan senp senn pemca_ota
 Xchout vdd 0 p1 p1b p2 p2b op on dp dn pemca_chop
 Xlpf 0 dp dn outp outn pemca_lpf

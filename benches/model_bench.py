@@ -194,7 +194,7 @@ def network_parameters(points):
     cg = positive("cg", capacitance(-chopper["gpc"], 5e3) - cin - capacitance(chopper["gpb"], 5e3)
                   - DAC_STEPS * cdac - cdsl)
 
-    # pseudo-resistors and switch well below every corner
+    # pseudo-resistors and switch well below every corner, Rb and Rf with their blanking switches closed
     # FAST leaves Rb and Rf as they are, so the model's FAST values are the same figures.
     rf = positive("rf", drive / slow["gpb"].real)
     rb = positive("rb", 1 / (-slow["gpc"].real / drive - 1 / rf))
@@ -221,6 +221,28 @@ def network_parameters(points):
         "cdac_f": cdac, "cdsl_f": cdsl, "rint_ohm": rint, "rint_fast_ohm": rint_fast, "cint_f": cint,
         "servo_a0": servo_a0, "servo_fu_hz": servo_fu, "rb_fast_ohm": rb_fast, "rf_fast_ohm": rf_fast,
     }
+
+
+def printed_figure(text, name):
+    """The value of one "name = number" line that a deck echoed."""
+    values = re.findall(rf"^{re.escape(name)} = (\S+)\s*$", text, re.MULTILINE)
+    if len(values) != 1:
+        raise MeasureError(f"{len(values)} lines of {name}, expected one")
+    try:
+        value = float(values[0])
+    except ValueError:
+        raise MeasureError(f"{name} = {values[0]} is not a number") from None
+    return positive(name, value)
+
+
+def conducting_fraction(rise_us, fall_us, chopper_hz=CHOPPER_HZ):
+    """Share of each clock period in which Rb and Rf conduct, between the blanking windows of both edges."""
+    positive("rising-edge window", rise_us)
+    positive("falling-edge window", fall_us)
+    fraction = 1 - (rise_us + fall_us) * 1e-6 * chopper_hz
+    if fraction < 0.5:
+        raise MeasureError(f"the blanking windows leave Rb and Rf conducting {fraction:.3g} of the period")
+    return fraction
 
 
 def servo_offset(path, servo_a0):
@@ -366,6 +388,14 @@ def main():
     parameters["vos_servo_uv"] = servo_offset(os.path.join(folder, "model_servo_op"), parameters["servo_a0"]) * 1e6
     servo_fu = parameters.pop("servo_fu_hz")
 
+    # Rb and Rf open in the blanking windows, so their mean conductance falls by the open share
+    folder = run_deck("blank", deck_body(os.path.join(BENCHES, "blank.sp")))
+    with open(os.path.join(folder, "run.log")) as log:
+        text = log.read()
+    fraction = conducting_fraction(printed_figure(text, "blank_rise_us"), printed_figure(text, "blank_fall_us"))
+    for name in ("rb_ohm", "rf_ohm", "rb_fast_ohm", "rf_fast_ohm"):
+        parameters[name] /= fraction
+
     # dead time
     folder = run_deck("deadtime", deck_body(os.path.join(BENCHES, "deadtime.sp")))
     table = read_table(os.path.join(folder, "deadtime.txt"), ["time", "v(vdd)", *deadtime_post.GATES])
@@ -408,6 +438,7 @@ def main():
     report("cc_ff", parameters["cc_f"] * 1e15)
     report("rb_mohm", parameters["rb_ohm"] / 1e6)
     report("rf_gohm", parameters["rf_ohm"] / 1e9)
+    report("conducting_fraction", fraction)
     report("ron_ohm", parameters["ron_ohm"])
     report("r1_mohm", parameters["r1_ohm"] / 1e6)
     report("c1_pf", parameters["c1_f"] * 1e12)

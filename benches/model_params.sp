@@ -64,7 +64,7 @@ Rfne fne vhold 1
 Vina ina 0 0.7
 Vinb inb 0 0.7
 Xchin_a vdd 0 p1 p1b p2 p2b ina inb cpa cna pemca_chop
-Xcnet_a vdd 0 vcm vpr cpa cna gpa gna opa ona dp4a dp3a dp2a dp1a dp0a dn4a dn3a dn2a dn1a dn0a fpa fna pemca_cnet
+Xcnet_a vdd 0 vcm vpr cpa cna gpa gna opa ona dp4a dp3a dp2a dp1a dp0a dn4a dn3a dn2a dn1a dn0a fpa fna 0 vdd pemca_cnet
 Vcpa cpa 0 dc 0.7 ac 0.5
 Vcna cna 0 dc 0.7 ac 0.5 180
 Vgpa gpa 0 0.7
@@ -73,7 +73,7 @@ Vopa opa 0 0.7
 Vona ona 0 0.7
 
 * B: feedback network, ON and OP driven
-Xcnet_b vdd 0 vcm vpr cpb cnb gpb gnb opb onb dp4b dp3b dp2b dp1b dp0b dn4b dn3b dn2b dn1b dn0b fpb fnb pemca_cnet
+Xcnet_b vdd 0 vcm vpr cpb cnb gpb gnb opb onb dp4b dp3b dp2b dp1b dp0b dn4b dn3b dn2b dn1b dn0b fpb fnb 0 vdd pemca_cnet
 Vcpb cpb 0 0.7
 Vcnb cnb 0 0.7
 Vgpb gpb 0 0.7
@@ -82,7 +82,7 @@ Vonb onb 0 dc 0.7 ac 0.5
 Vopb opb 0 dc 0.7 ac 0.5 180
 
 * C: OTA input node with the OTA, GP and GN driven, outputs held
-Xcnet_c vdd 0 vcm vpr cpc cnc gpc gnc opc onc dp4c dp3c dp2c dp1c dp0c dn4c dn3c dn2c dn1c dn0c fpc fnc pemca_cnet
+Xcnet_c vdd 0 vcm vpr cpc cnc gpc gnc opc onc dp4c dp3c dp2c dp1c dp0c dn4c dn3c dn2c dn1c dn0c fpc fnc 0 vdd pemca_cnet
 Xota_c vdd 0 vcm vbp vbpc vbnc vbn gpc gnc opc onc opc onc pemca_ota
 Vcpc cpc 0 0.7
 Vcnc cnc 0 0.7
@@ -104,7 +104,7 @@ Vdcn dcn 0 0.7
 Viep iep 0 dc 0.7 ac 0.5
 Vien ien 0 dc 0.7 ac 0.5 180
 Xota_e vdd 0 vcm vbp vbpc vbnc vbn iep ien ope one ope one pemca_ota
-Xcnet_e vdd 0 vcm vpr cpe cne gpe gne ope one dp4e dp3e dp2e dp1e dp0e dn4e dn3e dn2e dn1e dn0e fpe fne pemca_cnet
+Xcnet_e vdd 0 vcm vpr cpe cne gpe gne ope one dp4e dp3e dp2e dp1e dp0e dn4e dn3e dn2e dn1e dn0e fpe fne 0 vdd pemca_cnet
 Vcpe cpe 0 0.7
 Vcne cne 0 0.7
 Vgpe gpe 0 0.7
@@ -126,7 +126,7 @@ Vgop gop 0 dc 0.7 ac 0.5
 Vgon gon 0 dc 0.7 ac 0.5 180
 
 * H: every DAC unit driven, GP and GN held
-Xcnet_h vdd 0 vcm vpr cph cnh gph gnh oph onh dach dach dach dach dach dacnh dacnh dacnh dacnh dacnh fph fnh pemca_cnet
+Xcnet_h vdd 0 vcm vpr cph cnh gph gnh oph onh dach dach dach dach dach dacnh dacnh dacnh dacnh dacnh fph fnh 0 vdd pemca_cnet
 Vdach dach 0 dc 0.7 ac 0.5
 Vdacnh dacnh 0 dc 0.7 ac 0.5 180
 Vcph cph 0 0.7
@@ -139,7 +139,7 @@ Vfph fph 0 0.7
 Vfnh fnh 0 0.7
 
 * I: fine units driven, GP and GN held
-Xcnet_i vdd 0 vcm vpr cpi cni gpi gni opi oni dpi dpi dpi dpi dpi dpi dpi dpi dpi dpi fpi fni pemca_cnet
+Xcnet_i vdd 0 vcm vpr cpi cni gpi gni opi oni dpi dpi dpi dpi dpi dpi dpi dpi dpi dpi fpi fni 0 vdd pemca_cnet
 Vfpi fpi 0 dc 0.7 ac 0.5
 Vfni fni 0 dc 0.7 ac 0.5 180
 Vdpi dpi 0 0.7

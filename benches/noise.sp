@@ -39,7 +39,7 @@ Rhold2n sn2 xdsl2.vgn 1T noisy=0
 
 * two array copies with every port held, CP driven in one and FP in the other, for the ratio of
 * the fine units to Cin
-Xcnet3 vdd 0 vcm vpr2 cp3 cn3 gp3 gn3 op3 on3 dp43 dp33 dp23 dp13 dp03 dn43 dn33 dn23 dn13 dn03 fp3 fn3 pemca_cnet
+Xcnet3 vdd 0 vcm vpr2 cp3 cn3 gp3 gn3 op3 on3 dp43 dp33 dp23 dp13 dp03 dn43 dn33 dn23 dn13 dn03 fp3 fn3 0 vdd pemca_cnet
 Vcp3 cp3 0 dc 0.7 ac 1
 Vfp3 fp3 0 dc 0.7 ac 0
 Vgp3 gp3 0 0.7
@@ -59,7 +59,7 @@ Rdn23 dn23 vcm 1
 Rdn13 dn13 vcm 1
 Rdn03 dn03 vcm 1
 
-Xcnet4 vdd 0 vcm vpr2 cp4 cn4 gp4 gn4 op4 on4 dp44 dp34 dp24 dp14 dp04 dn44 dn34 dn24 dn14 dn04 fp4 fn4 pemca_cnet
+Xcnet4 vdd 0 vcm vpr2 cp4 cn4 gp4 gn4 op4 on4 dp44 dp34 dp24 dp14 dp04 dn44 dn34 dn24 dn14 dn04 fp4 fn4 0 vdd pemca_cnet
 Vcp4 cp4 0 dc 0.7 ac 0
 Vfp4 fp4 0 dc 0.7 ac 1
 Vgp4 gp4 0 0.7

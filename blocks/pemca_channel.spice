@@ -2,12 +2,13 @@
 
 .subckt pemca_channel VDD VSS EN CLK IBIAS VCM INP INN OUTP OUTN FAST CSIGN C4 C3 C2 C1 C0
 
-* clock generator
+* clock generator and the blanking pulse of Rb and Rf
 Xclk VDD VSS EN CLK P1 P1B P2 P2B pemca_clkgen
+Xblank VDD VSS CLK VBN BLK BLKB pemca_blank
 
 * input chopper, capacitor network and OTA
 Xchin VDD VSS P1 P1B P2 P2B INP INN CP CN pemca_chop
-Xcnet VDD VSS VCM VPR CP CN GP GN OP ON DP4 DP3 DP2 DP1 DP0 DN4 DN3 DN2 DN1 DN0 FP FN pemca_cnet
+Xcnet VDD VSS VCM VPR CP CN GP GN OP ON DP4 DP3 DP2 DP1 DP0 DN4 DN3 DN2 DN1 DN0 FP FN BLK BLKB pemca_cnet
 Xota VDD VSS VCM VBP VBPC VBNC VBN GP GN OP ON OP ON pemca_ota
 
 * output chopper and low-pass filter
@@ -39,6 +40,8 @@ Cwvbp VBP VSS 30f
 Cwvbpc VBPC VSS 30f
 Cwvbnc VBNC VSS 30f
 Cwvbn VBN VSS 30f
+Cwblk BLK VSS 30f
+Cwblkb BLKB VSS 30f
 
 * clock routes to the three quads and the DAC's phase inputs
 * About 200 um of met2 to each quad at 0.1 fF/um, outside the drawn cells.

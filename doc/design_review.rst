@@ -8,7 +8,8 @@ to 11 from a second reading of the plan and the specification, rows 12 to 14 fro
 channel, row 15 from the review of the plan's drawn core, row 16 from the channel's start-up over
 mismatch, rows 17 to 19 from the second review round of the plan's model, rows 20 to 22 from the
 datasheet's runs and the noise stretch attempts, row 23 from a CI run, rows 24 to 28 from the third review
-round of the plan's servo loop, and rows 29 to 32 from the servo's runs.
+round of the plan's servo loop, rows 29 to 33 from the servo's runs, and rows 34 to 38 from the fourth review
+round, on real electrodes (findings 19, 20, 22, 23 and 24 of the plan's review).
 
 .. list-table::
    :header-rows: 1
@@ -316,3 +317,55 @@ round of the plan's servo loop, and rows 29 to 32 from the servo's runs.
        design at the five corners).
      - The row ``noise`` at every corner; ``tests/test_noise_post.py`` (both sides of the window, and an
        unconverged point that fails).
+   * - 34
+     - With 51 kohm in parallel with 47 nF on each electrode, +300 mV and code 29, the servo testbench at tt
+       gave 19.5 dB, -286 mV of output DC and the integrator at its rail, and with 10 kohm the OTA inputs'
+       common mode climbed 0.6 mV/ms. The electrode sets when the edge charge arrives, no DAC timing
+       matches both electrodes, and Rf and Rb rectify the steps that remain (plan, fourth round, finding
+       19).
+     - high
+     - ``pemca_blank`` opens Rf at the OTA outputs and Rb at VCM for 6.1 to 6.8 us after each clock edge,
+       4 to 10 ns before the entering phase connects. The DAC keeps its far-plate resistors, which the
+       rows chose over none (``doc/design_notes.md``, "DAC timing").
+     - The rows ``servo_gain``, ``servo_output_dc`` and ``servo_cm_shift`` at every corner, +300 and
+       -300 mV, with 10 kohm and with 51 kohm in parallel with 47 nF; the rows ``blank_window_rise``,
+       ``blank_window_fall``, ``blank_lead_rise`` and ``blank_lead_fall``, and the fault
+       ``blank_ramp_swapped``.
+   * - 35
+     - The electrode current, 2 f Cin Ve, drops 6.4 mV across each 51 kohm, so a code picked from the applied
+       offset leaves -13.3 mV, beyond the fine range, and the drop builds with 2.3 ms, part of it after FAST
+       is released (plan, fourth round, finding 20).
+     - high
+     - The servo testbench picks the code from Ve Zin/(Zin + Rp + Rn), with Zin from the corner's MIM
+       capacitance, and starts the electrode capacitors at their drop, the VCM filter at its drop and the
+       integrator at its estimated settled output. It prints each electrode's mean current and gives no gain
+       or DC while the integrator is above 90 % of its range. The current itself stays until the input
+       impedance boost that the plan's section "Real electrodes" describes is built.
+     - The servo rows with 51 kohm in parallel with 47 nF; the printed ``ielp_na`` and ``ieln_na``;
+       ``tests/test_servo_range.py``.
+   * - 36
+     - A pseudo-resistor whose gate is held to its source still rectifies, and the shared well of a
+       back-to-back pair is a peak detector, so no pseudo-resistor form can take the edge steps (plan,
+       fourth round, finding 22).
+     - high
+     - No pseudo-resistor sees the steps: Rf and Rb are blanked (row 34). Rb keeps its form, on which the
+       start-up row relies. The open ends carry the switches' charge, 24 to 60 mV on a few fF
+       (``doc/design_notes.md``, "What the open ends carry").
+     - The rows ``servo_cm_shift`` and ``startup_cm`` at every corner.
+   * - 37
+     - A common-mode shift read over a short window passes a state that is still moving: with a time
+       constant of 25 ms, a 9 to 19 ms window reads 43 % of the final shift (plan, fourth round, finding 23).
+     - medium
+     - The shift compares the mean over the last five chopper periods with the same channel at code zero
+       and no offset, and gives no value when either run moves more than 1 mV between the first and last
+       five periods of its window. Gains and DC come from a fit with a DC and a slope.
+     - The row ``servo_cm_shift``; ``tests/test_servo_range.py``; the 100 ms record at ss_hot of ``make
+       datasheet-records`` beside the short run.
+   * - 38
+     - Twenty servo runs for the rows and ten more for the DAC fault put CI near 38 minutes (plan, fourth
+       round, finding 24).
+     - medium
+     - Servo runs start near their settled state and last 17 ms with a 6 ms run at code zero. The DAC fault
+       is caught by a short testbench of the DAC alone (one step and its sign, row ``dac_step``), so the
+       faults check no longer reruns the servo testbench.
+     - ``doc/ci_times.md`` from the CI run.

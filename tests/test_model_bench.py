@@ -294,3 +294,35 @@ def test_servo_bad_parameter_fails():
 def test_servo_loop_without_crossover_fails():
     with pytest.raises(MeasureError, match="does not cross"):
         model_bench.servo_loop(servo_parameters(cdsl_f=1e-30), fast=False)
+
+
+def test_conducting_fraction_known_answer():
+    print("two windows of 6.4 us in a 200 us period leave 93.6 %")
+    assert model_bench.conducting_fraction(6.4, 6.4) == pytest.approx(0.936, abs=1e-12)
+
+
+@pytest.mark.parametrize("rise, fall", [(4.0, 8.0), (8.0, 4.0)])
+def test_conducting_fraction_adds_both_edges(rise, fall):
+    assert model_bench.conducting_fraction(rise, fall) == pytest.approx(0.94, abs=1e-12)
+
+
+def test_conducting_fraction_rejects_missing_and_long_windows():
+    with pytest.raises(MeasureError, match="positive"):
+        model_bench.conducting_fraction(0.0, 6.4)
+    with pytest.raises(MeasureError, match="conducting"):
+        model_bench.conducting_fraction(60.0, 60.0)
+
+
+def test_printed_figure_reads_one_line():
+    text = "Note: done\nblank_rise_us = 6.4062\nblank_fall_us = 6.3901\n"
+    assert model_bench.printed_figure(text, "blank_rise_us") == pytest.approx(6.4062)
+    assert model_bench.printed_figure(text, "blank_fall_us") == pytest.approx(6.3901)
+
+
+def test_printed_figure_rejects_missing_repeated_and_garbled():
+    with pytest.raises(MeasureError, match="0 lines"):
+        model_bench.printed_figure("blank_fall_us = 6.39\n", "blank_rise_us")
+    with pytest.raises(MeasureError, match="2 lines"):
+        model_bench.printed_figure("blank_rise_us = 6.4\nblank_rise_us = 6.5\n", "blank_rise_us")
+    with pytest.raises(MeasureError, match="not a number"):
+        model_bench.printed_figure("blank_rise_us = 6.4.1\n", "blank_rise_us")

@@ -35,6 +35,12 @@ def test_output_dc_keeps_its_sign():
     assert output_dc(time, vout) * 1e6 == pytest.approx(-8.0, abs=0.05)
 
 
+def test_output_dc_ignores_a_drift_across_the_window():
+    time, _, vout = tone_record(1.5e-3)
+    vout = [value + 0.2 * (moment - 35e-3) for moment, value in zip(time, vout)]
+    assert output_dc(time, vout) * 1e6 == pytest.approx(15.0, abs=0.05)
+
+
 def test_output_dc_short_record_fails():
     time, _, vout = tone_record(1e-3, stop=8e-3, points=8001)
     with pytest.raises(MeasureError, match="shorter"):
@@ -103,13 +109,15 @@ def test_integrator_state_short_record_fails():
 
 
 def test_servo_post_garbled_record_fails(tmp_path):
-    (tmp_path / "servo.txt").write_text("time vin vout vicm vd vdcm\n0 0 0 0.7 0 0.7\n1e-6 0 nan 0.7 0 0.7\n")
+    header = "time vin vout vicm vd vdcm ielp ieln vop von supply\n"
+    (tmp_path / "servo.txt").write_text(header + "0 0 0 0.7 0 0.7 0 0 0.7 0.7 1.8\n1e-6 0 nan 0.7 0 0.7 0 0 0.7 0.7 1.8\n")
     status, figures, errors = run_post("servo_post.py", tmp_path)
     assert status == 1 and not figures and "not finite" in errors
 
 
 def test_servo_post_missing_integrator_column_fails(tmp_path):
-    (tmp_path / "servo.txt").write_text("time vin vout vicm\n0 0 0 0.7\n1e-6 0 0 0.7\n")
+    (tmp_path / "servo.txt").write_text("time vin vout vicm ielp ieln vop von supply\n0 0 0 0.7 0 0 0.7 0.7 1.8\n"
+                                        "1e-6 0 0 0.7 0 0 0.7 0.7 1.8\n")
     status, figures, errors = run_post("servo_post.py", tmp_path)
     assert status == 1 and "missing column" in errors
 

@@ -12,12 +12,15 @@ cross-coupled NAND gates whose dead time is set by long-channel delay chains, si
  INN -10k-+-[ in ]- CN -Cin- GN -+-[ota -in  +out]- OP -+-[out ]-[   ]- OUTN
                  Cfb || Rf from ON to GP and OP to GN;  Rb from GP and GN to VCM
  CLK --[clkgen]-- P1 P1B P2 P2B --> both choppers
+ CLK --[blank]-- BLK BLKB --> opens Rf at ON, OP and Rb at VCM for 6 us after each edge
  IBIAS, VCM --[bias]--> VBP VBPC VBNC VBN (OTA), VPR (pseudo-resistors)
 ```
 
 The input chopper moves the electrode signal to 5 kHz, the OTA amplifies it by Cin/Cfb (101 units to one),
 the output chopper brings it back to baseband, and the two-section RC filter removes what the output chopper
-moved to 5 kHz: the OTA's offset, its flicker noise and the chopper ripple.
+moved to 5 kHz: the OTA's offset, its flicker noise and the chopper ripple. Every edge steps the OTA outputs
+for a few microseconds while the electrode and DAC charges arrive, so a blanking pulse opens Rf and Rb at
+their low-impedance ends meanwhile, and the pseudo-resistors never rectify the steps.
 
 ## Results
 
@@ -137,7 +140,7 @@ draws the core, then runs `signoff run` on every configuration in `signoff/`, an
 
 | Folder | Contents |
 |---|---|
-| `blocks/` | one SPICE subcircuit a file: `pemca_clkgen`, `pemca_chop`, `pemca_cnet`, `pemca_ota`, `pemca_bias`, `pemca_lpf`, the servo's `pemca_dac` and `pemca_dsl`, and the top `pemca_channel` |
+| `blocks/` | one SPICE subcircuit a file: `pemca_clkgen`, `pemca_chop`, `pemca_cnet`, `pemca_ota`, `pemca_bias`, `pemca_lpf`, the servo's `pemca_dac` and `pemca_dsl`, the blanking pulse `pemca_blank`, and the top `pemca_channel` |
 | `layout/` | the Magic script that draws the core, one file a drawn block |
 | `benches/` | the ngspice testbenches, the post scripts that measure their records, and the model testbench that measures the model's parameters |
 | `model/` | the real-number SystemVerilog model of the channel and its Verilator testbenches |

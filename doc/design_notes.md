@@ -430,3 +430,74 @@ apart; the tone deck at ss_cold read
 
 **DAC bit 0 slow.** A 0.42 um transmission gate for bit 0 settled in about 70 ns at ss_cold, against about
 20 ns for the other groups, because of the narrow-width threshold shift. Its gate is 0.84 um, as for bit 1.
+
+## Real electrodes
+
+**Rf and Rb rectified the chopper edges.** The servo testbench with 51 kohm in parallel with 47 nF on each
+electrode (the general test circuit of IEC 60601-2-27, as cited) gave 19.5 dB at tt and +300 mV, with the
+integrator at its rail, and the 10 kohm case pumped the OTA inputs' common mode up at 0.6 mV/ms. Every
+chopper edge moves Cin Ve (12.5 pC at 300 mV) onto GP and GN, and the electrode sets when it arrives, so the
+OTA outputs step for a few microseconds on every edge whatever the DAC's timing. A pseudo-resistor unit
+conducts exponentially for one sign of such a step and hardly at all for the other, so Rf and Rb turned the
+steps into a one-sided current. The fix opens Rf at the OTA output and Rb at VCM for a window after every
+edge (`pemca_blank`, and a minimum transmission gate at each of the four ends in `pemca_cnet`). While they
+are open no charge leaves GP and GN, so each edge settles to the state that the charges set. The same
+deck at tt with the blanking tied off (run by hand, 10 kohm, +300 mV, FAST 4 ms) read 39.4 dB with the
+common mode rising 1.1 mV/ms, and with the blanking 40.2 dB with the common mode moving 0.4 mV across the
+window.
+
+**Blanking window.** Each edge starts a ramp, a MIM plate of four units precharged to VDD and discharged by
+eight 2/20 um IBIAS diode fingers in series (about 125 nA), and the window lasts until the ramp crosses the
+next inverter's threshold. `signoff sim signoff/pemca.toml blank` gave 6.13 to 6.77 us over the corners,
+within 0.06 us between the two edges, and the switches open 4.3 to 10.3 ns before the entering phase
+crosses VDD/2. Rb and Rf conduct 93.6 % of the time at tt, so the model testbench divides both by that
+share, which it reads from the same deck. The supply current at tt rose from 93.80 to 93.84 uA.
+
+**What the open ends carry.** Node voltages of the servo testbench at tt (10 kohm, +300 mV, every node
+saved, run by hand) around the edges at 10.0 and 10.1 ms: the opening switch's channel charge, mostly the
+NMOS half's, pulls the open end of the Rf string 57 to 60 mV and that of Rb 24 to 28 mV below the node that
+it left. The unit next to each end then recharges it, by about 40 mV for Rf and 25 mV for Rb within the
+6.4 us, from the string's inner nodes and from GP. On closing, the end returns to the OTA output or VCM.
+With a few fF on each end, that is a fraction of a femtocoulomb per edge, a few pA on average, the same for
+GP and GN and the same at code zero, so it moves the common mode by about a millivolt and the output's DC
+by nothing that the rows see. Meanwhile the OTA output steps by up to 0.46 V (from 743 to 346 mV and from
+705 to 1166 mV) and is back within 25 mV of its final value 3 to 5 us after the edge, inside the window.
+
+**Output DC after FAST with the electrode networks.** The servo testbench now starts the electrode
+capacitors, the VCM filter and the integrator near their settled states, so that the run can be short.
+`signoff sim signoff/pemca.toml servo --at offset_mv=300 --at electrode=E`, all with the blanking, gave:
+
+| Attempt | Start of the run | FAST (ms) | Output DC, at the input (uV) |
+|---|---|---|---|
+| 1 | electrode drop from a bench current in the operating point, integrator at zero | 2 | 162 and 206 at tt (10 kohm, 51 kohm with 47 nF) |
+| 2 | as 1 | 4 | 59 to 92 at tt, ss_cold, ss_hot and ff_hot with 51 kohm and 47 nF |
+| 3 | as 1, integrator started at its estimated settled output | 4 | 45 at tt with 10 kohm, 91 at ff_hot with 51 kohm and 47 nF |
+| 4 | as 3, VCM filter started at its settled drop | 4 | 29 and 40 at tt, 48 to 60 at ss_cold, ss_hot and ff_hot |
+| 5 | as 4 | 7 | 17.8 and 3.5 at tt, 11.7, 3.1, 12.0 and 15.7 at ss_cold, ss_hot, ff_cold and ff_hot |
+
+Chopper-period means showed why. In the operating point the DAC draws nothing, so VCM started 1.6 mV above
+its settled value and fell through the bench's 10 kohm and 100 nF with 1 ms, and the DAC's charge, which
+follows VCM, moved the output by up to 60 mV at the start. With that removed the output still approached zero
+with about 2 to 3 ms while FAST was high, where the model's FAST crossover predicts about 1 ms, and with
+51 kohm in parallel with 47 nF part of that tail is the electrode drop, whose estimate from the corner's MIM
+capacitance is 0.3 % off the input impedance that the run measures. FAST is therefore held 7 ms, and the
+run is 17 ms. A run without the tone (tt, 10 kohm, FAST 4 ms) drifted no more than its noise after the
+release, while the same run with the tone showed a slope of 1 V/s in a fit with a DC and a slope. That
+slope is the tone's second harmonic, which leaks into the slope term over one tone period and not into
+the DC term.
+
+**DAC timing.** The far-plate resistors (R C = 460 ns) match the DAC's charge to a 10 kohm electrode, and a
+capacitive electrode delivers its charge within tens of nanoseconds. With Rb and Rf blanked the runs decide.
+`pemca_cnet` generated with `--match-ns 0` (no resistors), the same servo testbench at tt and +300 mV, FAST
+7 ms:
+
+| Far plates | Electrodes | Gain (dB) | Output DC (uV) | Common-mode shift (mV) | Lower OTA output (mV) |
+|---|---|---|---|---|---|
+| through 460 ns | 10 kohm | 39.94 | 17.8 | 0.95 | 335 |
+| through 460 ns | 51 kohm with 47 nF | 39.70 | 3.5 | 2.76 | 128 |
+| switched at once | 10 kohm | 39.81 | 43.8 | no value (moved 1.01 mV) | 116 |
+| switched at once | 51 kohm with 47 nF | 39.88 | 2.6 | 1.68 | 292 |
+
+Without the resistors the 10 kohm case misses its DC and its common mode still moves, so the resistors stay,
+and with them their noise: `signoff sim signoff/pemca.toml noise --corner tt` read 33.17 nV/rtHz with them and
+30.53 nV/rtHz without.

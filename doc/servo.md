@@ -24,7 +24,10 @@ every corner, because the units and Cin are the same device.
 Each far-plate group reaches its units through a res_high_po whose R C is 460 ns, the time constant with
 which Cin charges from 10 kohm electrodes through the input switch. A group switched straight onto its
 units would put its whole charge on GP while the electrode charge still flows, and the OTA output would
-hit its rails on every edge (see `doc/design_notes.md`). The fine units get the same resistor.
+hit its rails on every edge (see `doc/design_notes.md`). The fine units get the same resistor. A capacitive
+electrode delivers its charge far faster than 460 ns, so no timing matches every electrode, and the
+blanking of Rb and Rf (below) makes the steps harmless. With the blanking in place the resistors were kept,
+because without them the 10 kohm case missed its output DC at tt (`doc/design_notes.md`, "DAC timing").
 
 | Device | Size | Reason |
 |---|---|---|
@@ -63,15 +66,51 @@ coarse DAC's charge follows VCM, which comes through 10 kohm, and the 2.9 mV tha
 it by was 1.2 mV at the input at +300 mV. FAST acts on R_int alone. Rb and Rf keep their current, because with them 30 times
 lower the fine loop lost its control of the output at +300 mV (see `doc/design_notes.md`).
 
+## Blanking of Rb and Rf
+
+Every chopper edge moves Cin Ve onto GP and GN, and the DAC's units move their own charge against it. The
+two never arrive at exactly the same time, because the electrode sets when its charge arrives: through
+10 kohm and the input switch in about 460 ns, from an electrode capacitance within tens of nanoseconds.
+The OTA outputs therefore step by up to about 0.5 V for a few microseconds on every edge, or hit their
+rails. A step does no harm as long as GP and GN keep their charge, because the edge then settles to the
+state that the charges set. The pseudo-resistors do not keep it: a unit conducts exponentially for one sign
+of the step and hardly at all for the other, so the steps pump the OTA inputs' common mode and the fine
+loop's error.
+
+`pemca_blank` opens Rf at the OTA outputs and Rb at VCM for a window after each edge of CLK, so no
+pseudo-resistor sees the steps. Each edge starts a ramp: a plate of four MIM units, precharged to VDD while
+its half of the clock is low, is discharged by eight 2/20 um IBIAS diode fingers in series (about 125 nA)
+while it is high. The window lasts until the ramp crosses the threshold of the next inverter, 6.1 to 6.8 us
+over the corners, and a gate of the clock and the squared ramp of each edge drives BLK and BLKB. The cell
+takes CLK from the pin, not from the drawn clock generator, and opens the switches 4 to 10 ns before the
+entering phase crosses VDD/2. Each switch is a minimum transmission gate in `pemca_cnet`, at the end of
+each Rf string on the OTA output and at the source and well of each Rb unit on VCM. Rb and Rf conduct
+about 94 % of the time, so their mean values rise by about 7 %, which the model testbench accounts for.
+
+| Device | Size | Reason |
+|---|---|---|
+| ramp plate | 4 units of cap_mim_m3_1 10 x 10 um an edge | 0.82 pF over 125 nA gives about 6 us with VDD/2 of swing |
+| ramp sink | eight 2/20 um NMOS in series at VBN an edge | 2/160 um, one eighth of the IBIAS diode's current, from the same finger |
+| first inverter on a ramp | 0.42/2 and 0.84/2 um | long, so the slow ramp draws about 1 uA of crowbar current |
+| blanking switch | NMOS and PMOS 0.42/0.15 um | minimum, so the open end takes little charge |
+
+The window must outlast the step at every corner with both electrode models and stay short against the
+100 us half period; the rows `blank_window_rise` and `blank_window_fall` hold it within 4 to 10 us, and
+`blank_lead_rise` and `blank_lead_fall` hold the opening at least 1 ns ahead of the entering phase
+(`benches/blank.sp`).
+
 ## Ports
 
 | Cell | Ports |
 |---|---|
 | `pemca_dac` | VDD VSS VCM P1 P2 CSIGN C4 C3 C2 C1 C0 DP4 DP3 DP2 DP1 DP0 DN4 DN3 DN2 DN1 DN0 |
 | `pemca_dsl` | VDD VSS VCM VBN FAST OUTP OUTN SP SN |
-| `pemca_cnet` | VDD VSS VCM VPR CP CN GP GN OP ON DP4 DP3 DP2 DP1 DP0 DN4 DN3 DN2 DN1 DN0 FP FN |
+| `pemca_cnet` | VDD VSS VCM VPR CP CN GP GN OP ON DP4 DP3 DP2 DP1 DP0 DN4 DN3 DN2 DN1 DN0 FP FN BLK BLKB |
+| `pemca_blank` | VDD VSS CLK VBN BLK BLKB |
 
-VBN is the gate of the 2/20 um IBIAS diode in `pemca_bias`, so the integrator is off while EN is low.
+VBN is the gate of the 2/20 um IBIAS diode in `pemca_bias`, so the integrator is off while EN is low. With
+EN low the ramps never discharge, and Rb and Rf stay open while CLK is high. Testbenches that use
+`pemca_cnet` without the channel tie BLK to VSS and BLKB to VDD, which closes the switches.
 
 ## Block figures
 
@@ -100,7 +139,8 @@ The integrator testbench alone (`signoff sim benches/records.toml dsl --corner C
 before the common-mode sense became resistive. It gave an output swing of 629 to 642 mV a side with at least
 60 dB of gain, 3.1 to 3.2 uA of supply, and an amplifier input offset over 10 mismatch samples of at most
 714 uV at tt, 706 uV at ss_cold and 730 uV at ff_hot (ss_hot and ff_cold not run over mismatch). It has not
-been rerun since. The DAC testbench (`signoff sim benches/records.toml dac --corner CORNER`), run before the
-far-plate resistors were added, left -0.88 to -1.02 mV of electrode offset at +300 mV with code 29 and the
-mirror of it at -300 mV, against the ideal -1.49 mV, because the DAC draws about 125 nA from VCM through the
-bench's 10 kohm.
+been rerun since. The DAC testbench (`benches/dac.sp`, row `dac_step`) drives the electrodes with an offset
+at code zero and then one LSB with CSIGN high and no offset, each for 0.65 ms, and compares the charge into
+held OTA inputs over one edge of each phase. One step read 10.396 mV at every corner
+(`signoff sim signoff/pemca.toml dac`, schematic), and a DAC whose select takes the wrong sign reads it
+negative.
