@@ -223,8 +223,8 @@ def network_parameters(points):
     }
 
 
-def printed_figure(text, name):
-    """The value of one "name = number" line that a deck echoed."""
+def printed_number(text, name):
+    """The finite value of the one "name = number" line that a deck or testbench printed."""
     values = re.findall(rf"^{re.escape(name)} = (\S+)\s*$", text, re.MULTILINE)
     if len(values) != 1:
         raise MeasureError(f"{len(values)} lines of {name}, expected one")
@@ -232,7 +232,9 @@ def printed_figure(text, name):
         value = float(values[0])
     except ValueError:
         raise MeasureError(f"{name} = {values[0]} is not a number") from None
-    return positive(name, value)
+    if not math.isfinite(value):
+        raise MeasureError(f"{name} is not finite")
+    return value
 
 
 def conducting_fraction(rise_us, fall_us, chopper_hz=CHOPPER_HZ):
@@ -329,16 +331,7 @@ def servo_loop(parameters, fast, low_hz=1e-5, high_hz=1e6):
 
 def model_gain(text):
     """The model testbench's gain in dB from its printed output."""
-    found = re.findall(r"^gain_db = (\S+)$", text, re.MULTILINE)
-    if len(found) != 1:
-        raise MeasureError(f"model testbench printed {len(found)} gain lines, expected 1")
-    try:
-        value = float(found[0])
-    except ValueError:
-        raise MeasureError(f"model testbench printed an unparsed gain {found[0]!r}") from None
-    if not math.isfinite(value):
-        raise MeasureError("model gain is not finite")
-    return value
+    return printed_number(text, "gain_db")
 
 
 def gain_error(model_db, transistor_db):
@@ -392,7 +385,7 @@ def main():
     folder = run_deck("blank", deck_body(os.path.join(BENCHES, "blank.sp")))
     with open(os.path.join(folder, "run.log")) as log:
         text = log.read()
-    fraction = conducting_fraction(printed_figure(text, "blank_rise_us"), printed_figure(text, "blank_fall_us"))
+    fraction = conducting_fraction(printed_number(text, "blank_rise_us"), printed_number(text, "blank_fall_us"))
     for name in ("rb_ohm", "rf_ohm", "rb_fast_ohm", "rf_fast_ohm"):
         parameters[name] /= fraction
 

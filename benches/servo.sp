@@ -136,7 +136,7 @@ set wr_vecnames
 wrdata servo.txt vin vout vicm vd vdcm ielp ieln vop von supply
 
 * the same channel at code zero with no offset, for the OTA input common mode
-* Its common mode settles within 2 ms, so 6 ms do; the post script checks that it no longer moves.
+* Its common mode settles within 1 ms, so 3 ms do; the post script checks that it no longer moves.
 alter vofp dc = 0
 alter vofn dc = 0
 alter vc4 dc = 0
@@ -151,7 +151,7 @@ alter rholdn resistance = 10meg
 alter rcmholdp resistance = 1meg
 alter rcmholdn resistance = 1meg
 stop when time > 1u
-tran 1u 6m 0 2u
+tran 1u 3m 0 2u
 alter rholdp resistance = 1e30
 alter rholdn resistance = 1e30
 alter rcmholdp resistance = 1e30

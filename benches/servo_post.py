@@ -5,7 +5,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from tone_post import CHOP_HZ, TONE_HZ  # noqa: E402
+from tone_post import CHOP_HZ, TONE_HZ, phasor_gain  # noqa: E402
 from wrdata import MeasureError, main_guard, read_table, report, report_integrator, run_dir, window_mean  # noqa: E402
 
 GAIN = 100.0
@@ -13,8 +13,8 @@ GAIN = 100.0
 WINDOW_S = 1 / TONE_HZ
 # means of the input common mode over five chopper periods at each end of the window
 CM_SPAN_S = 5 / CHOP_HZ
-# the run at code zero with no offset is shorter, and its common mode is read over its last 4 ms
-REFERENCE_WINDOW_S = 20 / CHOP_HZ
+# the run at code zero with no offset is shorter, and its common mode is read over its last 2 ms
+REFERENCE_WINDOW_S = 10 / CHOP_HZ
 CM_MOVE_V = 1e-3
 # each integrator output swings to within 0.15 V of the rails
 INTEGRATOR_HEADROOM_V = 0.15
@@ -119,15 +119,7 @@ def fit_tone(time, values, start, stop, frequency=TONE_HZ):
 
 def servo_gain(time, vin, vout, start, stop):
     """Gain in dB of vout against vin from the fitted tones; an inverted output has no gain."""
-    _, _, in_sine, in_cosine = fit_tone(time, vin, start, stop)
-    _, _, out_sine, out_cosine = fit_tone(time, vout, start, stop)
-    input_power = in_sine ** 2 + in_cosine ** 2
-    if input_power <= 0:
-        raise MeasureError("no input tone")
-    in_phase = (out_sine * in_sine + out_cosine * in_cosine) / input_power
-    if in_phase <= 0:
-        raise MeasureError(f"output is inverted (in-phase ratio {in_phase:.4g}), so no gain is given")
-    return 20 * math.log10(math.sqrt((out_sine ** 2 + out_cosine ** 2) / input_power))
+    return phasor_gain(fit_tone(time, vin, start, stop)[2:], fit_tone(time, vout, start, stop)[2:])
 
 
 def output_dc(time, vout, gain=GAIN):

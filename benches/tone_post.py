@@ -34,16 +34,20 @@ def tone_gain(time, vin, vout, frequency=TONE_HZ, window=WINDOW_S):
         raise MeasureError(f"record of {time[-1] - time[0]:.4g} s is shorter than the {window:.4g} s window")
 
     # compare the output phasor with the input phasor
-    in_sine, in_cosine = fourier(time, vin, start, stop, frequency)
-    out_sine, out_cosine = fourier(time, vout, start, stop, frequency)
+    return phasor_gain(fourier(time, vin, start, stop, frequency), fourier(time, vout, start, stop, frequency))
+
+
+def phasor_gain(tone_in, tone_out):
+    """Gain in dB between two (sine, cosine) phasors; an inverted output has no gain."""
+    in_sine, in_cosine = tone_in
+    out_sine, out_cosine = tone_out
     input_power = in_sine ** 2 + in_cosine ** 2
     if input_power <= 0:
         raise MeasureError("no input tone")
     in_phase = (out_sine * in_sine + out_cosine * in_cosine) / input_power
     if in_phase <= 0:
         raise MeasureError(f"output is inverted (in-phase ratio {in_phase:.4g}), so no gain is given")
-    magnitude = math.sqrt((out_sine ** 2 + out_cosine ** 2) / input_power)
-    return 20 * math.log10(magnitude)
+    return 20 * math.log10(math.sqrt((out_sine ** 2 + out_cosine ** 2) / input_power))
 
 
 def mean_current(time, current, chop_hz=CHOP_HZ, window=WINDOW_S):

@@ -11,7 +11,7 @@ XI1P clkd clkb VDD VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.4872 as=0.4872
 
 * Ramp after the rising edge
 * The plate is precharged to VDD while CLK is low and discharged by a sink of eight IBIAS diode
-* fingers in series, about 125 nA, while it is high. The window is C (VDD - Vth)/I, about 6 us,
+* fingers in series, about 120 nA, while it is high. The window is C (VDD - Vth)/I, about 6 us,
 * and both ramps share one design, so the two windows match.
 XPRr rampr clkd VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XSWr rampr clkd sr0 VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -45,7 +45,7 @@ XCf2 rampf VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCf3 rampf VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * Square up both ramps
-* L=2 in the first inverter keeps the crowbar current of the slow ramp near 1 uA
+* L=2 in the first inverter limits the crowbar current while the slow ramp crosses its threshold
 XQr0N dr rampr VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XQr0P dr rampr VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XQr1N er dr VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

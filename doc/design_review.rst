@@ -53,7 +53,11 @@ round, on real electrodes (findings 19, 20, 22, 23 and 24 of the plan's review).
        80 ms, and the testbench gives no value because it is still moving. A larger I0 was tried and
        not kept, because it costs gain at large inputs (``doc/design_notes.md``). The servo's FAST pin was
        first built to raise I0 of Rb and Rf 30 times for this case, but it took the fine loop's control of
-       the output at +300 mV (row 30), so FAST acts on R_int alone and this case stays open. The supply
+       the output at +300 mV (row 30), so FAST acts on R_int alone and this case stays open. Tried again
+       with Rb and Rf blanked (row 34), FAST on them kept the gain at +300 mV (39.79 dB at tt, 10 kohm)
+       but left 35.1 uV of output DC after its release, against 17.8 uV with FAST on R_int alone, and the
+       start below VCM with it was stopped unfinished (``doc/design_notes.md``, "FAST on Rb and Rf, with
+       the blanking"). The supply
        ramp, which the specification's row judges, leaves 1.9 to 3.7 mV, and an enable toggle 2.0 mV.
      - The start-up testbench at every corner (row ``startup_cm``), and ``make startup-cases``, which
        records the start below VCM and the enable toggle in ``doc/records/``.
@@ -157,7 +161,7 @@ round, on real electrodes (findings 19, 20, 22, 23 and 24 of the plan's review).
      - medium
      - None yet. A power-on preset that pulls VPR low for the first milliseconds would reset the
        strings, but it is a new block. FAST does not reach Rb and Rf (row 30), so it does not mend this
-       case. With the OTA output common mode centred (folding sinks made of the IBIAS diode's fingers),
+       case; with Rb and Rf blanked, FAST on them cost output DC after its release (row 4). With the OTA output common mode centred (folding sinks made of the IBIAS diode's fingers),
        the ten samples ended 2.39 to 2.48 mV from their operating points, and with the design of the
        noise stretch goal 1.83 to 3.39 mV. The mismatch record was not rerun with the servo in place.
      - ``make mismatch-records`` (``doc/records/mismatch/startup_mm_ss_cold.txt``), and the start-up
@@ -284,7 +288,8 @@ round, on real electrodes (findings 19, 20, 22, 23 and 24 of the plan's review).
      - FAST that also raised the current of Rb and Rf 30 times made the feedback high-pass droop within each
        half period, and at +300 mV the fine loop lost control of the output (35.4 dB, output DC 290 mV).
      - high
-     - FAST acts on R_int alone. Rows 4 and 16 stay open.
+     - FAST acts on R_int alone. Rows 4 and 16 stay open. With Rb and Rf blanked (row 34) the collapse
+       is gone, but the output's DC after the release doubled at tt, so FAST still acts on R_int alone.
      - The rows ``servo_gain`` and ``fast_settle``.
    * - 31
      - Integrator outputs that start low drag both summing nodes down through C_int and turn the NMOS pair

@@ -313,16 +313,16 @@ def test_conducting_fraction_rejects_missing_and_long_windows():
         model_bench.conducting_fraction(60.0, 60.0)
 
 
-def test_printed_figure_reads_one_line():
+def test_printed_number_reads_one_line():
     text = "Note: done\nblank_rise_us = 6.4062\nblank_fall_us = 6.3901\n"
-    assert model_bench.printed_figure(text, "blank_rise_us") == pytest.approx(6.4062)
-    assert model_bench.printed_figure(text, "blank_fall_us") == pytest.approx(6.3901)
+    assert model_bench.printed_number(text, "blank_rise_us") == pytest.approx(6.4062)
+    assert model_bench.printed_number(text, "blank_fall_us") == pytest.approx(6.3901)
 
 
-def test_printed_figure_rejects_missing_repeated_and_garbled():
+def test_printed_number_rejects_missing_repeated_and_garbled():
     with pytest.raises(MeasureError, match="0 lines"):
-        model_bench.printed_figure("blank_fall_us = 6.39\n", "blank_rise_us")
+        model_bench.printed_number("blank_fall_us = 6.39\n", "blank_rise_us")
     with pytest.raises(MeasureError, match="2 lines"):
-        model_bench.printed_figure("blank_rise_us = 6.4\nblank_rise_us = 6.5\n", "blank_rise_us")
+        model_bench.printed_number("blank_rise_us = 6.4\nblank_rise_us = 6.5\n", "blank_rise_us")
     with pytest.raises(MeasureError, match="not a number"):
-        model_bench.printed_figure("blank_rise_us = 6.4.1\n", "blank_rise_us")
+        model_bench.printed_number("blank_rise_us = 6.4.1\n", "blank_rise_us")

@@ -148,8 +148,8 @@ def test_shift_below_the_reference_keeps_its_sign(tmp_path):
     assert figures["cm_shift_mv"] == pytest.approx(7.0, abs=0.01)
 
 
-# the main run's spans are 9 ms apart and the reference's 3 ms, so both slopes move 1.5 to 1.8 mV
-@pytest.mark.parametrize("moving, slope", [("main", 0.2), ("reference", 0.5)])
+# the main run's spans are 9 ms apart and the reference's 1 ms, so both slopes move 1.5 to 1.8 mV
+@pytest.mark.parametrize("moving, slope", [("main", 0.2), ("reference", 1.5)])
 def test_moving_run_gives_no_shift(tmp_path, moving, slope):
     write_runs(tmp_path, **{moving: {"vicm_slope": slope}})
     status, figures, message = run_post("servo_post.py", tmp_path)

@@ -39,7 +39,7 @@ hold FAST high after power-up or electrode contact, and set the code from the ou
 | clock | 5 kHz, 0 to VDD, 5 ns edges, 1 kohm source |
 | bias current | 1.0 uA into IBIAS |
 | common-mode reference | 0.7 V through 10 kohm, 100 nF to VSS |
-| electrodes | 10 kohm each, common mode at VCM |
+| electrodes | 10 kohm each, common mode at VCM; the servo rows also run with 51 kohm in parallel with 47 nF |
 | load | 2 pF on each output |
 
 The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C), ss_hot (1.62 V, 70 C), ff_cold (1.98 V, 0 C) and
@@ -188,32 +188,38 @@ was worked out from the loop's time constants and has not been simulated as a wh
 
 FAST lowers R_int 530 to 690 times, which takes the fine loop's crossover from 0.20 to 0.38 Hz up to 109 to 191 Hz. It
 does not change Rb or Rf, and the channel draws the same current from VCM with FAST high and low, because the
-coarse DAC's charge follows VCM. Hold FAST for at least the settling time, 6 ms in the servo testbench.
-Releasing FAST while a signal is present freezes the part of the signal that the
+coarse DAC's charge follows VCM. Hold FAST for at least 7 ms after the code is set, as the servo testbench
+does. Releasing FAST while a signal is present freezes the part of the signal that the
 fast loop was tracking as DC at the output, which the slow loop then removes with its time constant of
 about 0.6 s, so release FAST with the electrodes quiet where you can.
 
+### Electrodes
+
+The servo rows run with two electrode models on each input: 10 kohm, and 51 kohm in parallel with 47 nF,
+the general test circuit of IEC 60601-2-27 (electrocardiographic monitoring equipment, as cited). On every
+chopper edge the electrodes move Cin Ve onto the OTA inputs and the DAC moves its own charge against it.
+The two arrive at different times, so the OTA outputs step on every edge, by about 0.4 V with 10 kohm and
+to within 0.15 V of VSS with the capacitive electrode (the lower OTA output's minimum below), and settle
+within 3 to 5 us. `pemca_blank` opens Rf and Rb for 6.1 to 6.8 us after each edge, so the steps move no
+charge through them (`doc/servo.md`).
+
+The input is a switched capacitance, 1/(2 f Cin) or about 2.4 Mohm differential at tt, and the electrodes
+carry the edge charge as a direct current of 2 f Cin Ve each, 126 nA at +300 mV at tt (table below). A
+capacitive electrode keeps the mean drop of that current, 6.2 mV across 51 kohm at tt, so pick the code
+for the offset that reaches the pins, Ve Zin/(Zin + 2 Re), as the testbench does. Through an electrode
+whose resistance changes, the same current is a signal of about 0.13 mV for each kohm of change at
+300 mV.
+
+The code's units switch between VCM and VSS, so VCM's own low-frequency noise reaches the input in
+proportion to the code: 3 n/202 of it at code n, 0.46 at code 31. The channel's noise row leaves room for
+sqrt(40^2 - 35.7^2) = 18 nV/rtHz at the input at ff_hot, so the full code tolerates about 39 nV/rtHz of
+VCM noise from 0.5 to 150 Hz; the bench's VCM (0.7 V through 10 kohm and 100 nF) is far quieter.
+
 The rows of the servo, over the corners, are simulations of the channel with the extracted core in the
-CI run of commit c76f428, except the margins and the corner, which come from
-the block figures that the model testbench measures from the schematic of the servo blocks.
+@@CI run, except the margins and the corner, which come from the block figures that the model testbench
+measures from the schematic of the servo blocks.
 
-| Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Testbench |
-|---|---|---|---|---|---|---|---|
-| gain, +300 mV / -300 mV of electrode offset (dB) | 39.5 to 40.5 | 39.52 / 39.81 | 39.28 / 40.10 | 40.96 / 40.72 | 39.89 / 39.93 | 39.79 / 39.75 | servo |
-| output DC after FAST, at the input, +300 / -300 mV (uV) | 20 or less | 8.2 / 19.9 | 208.0 / 184.4 | 100.1 / 100.0 | 3.0 / 6.3 | 4.5 / 6.9 | servo |
-| settling to 1 mV after a 300 mV step, FAST high (ms) | 5 or less | 5.4 | 5.8 | 4.6 | 5.2 | 5.6 | settle |
-| high-pass corner, FAST low (Hz) | 0.5 or less | 0.260 | 0.200 | 0.232 | 0.290 | 0.381 | model |
-| fine loop phase margin, FAST low (deg) | 60 or more | 90.0 | 90.0 | 90.0 | 90.0 | 90.0 | model |
-| fine loop phase margin, FAST high (deg) | 60 or more | 82.6 | 84.0 | 81.6 | 84.2 | 83.3 | model |
-| fine loop crossover, FAST high (Hz) | | 167 | 109 | 149 | 172 | 191 | model |
-| integrator's baseband noise, input-referred (nV/rtHz) | | 8.1 | 6.6 | 8.0 | 8.5 | 10.9 | noise |
-
-The gain holds at tt, ff_cold and ff_hot and at -300 mV at ss_cold, and the output's DC after FAST is
-released holds its 20 uV at tt, ff_cold and ff_hot. At ss_hot the OTA inputs' common mode is pumped to about
-766 mV during the run and the output keeps about 10 mV of DC whose sign follows the code; at ss_cold the DC
-reaches 208 uV. The settling with FAST high takes 4.6 to 5.8 ms against 5 ms. These rows stand open in
-`signoff/pending`, and `doc/design_notes.md` records the attempts. With code zero and no electrode offset, the servo holds the residual offset at 11.4 uV or less over 10
-mismatch samples at every corner (table above).
+@@SERVO_TABLE
 
 `make servo-records` runs the model's long records of the fine loop at tt and ss_cold into
 `doc/records/servo/`, with the parameters that the model testbench measures at the corner (model, from the
@@ -320,7 +326,19 @@ The drawn clock generator (381 um2) and chopper quad (202 um2), rendered from th
 
 ## Known limits
 
-- The channel passes DC. An electrode offset of more than 1 mV at ss_cold or 2 mV at tt collapses the gain (see "Input range").
+- The channel passes DC. Without a code, an electrode offset of more than 1 mV at ss_cold or 2 mV at tt
+  collapses the gain (see "Input range"), so the controller must set the code and hold FAST as described
+  under "Electrode offset servo".
+- The electrodes carry the chopper's edge charge as a direct current of 2 f Cin Ve each, 126 nA at 300 mV
+  at tt, above the 0.1 uA that AAMI EC11 (diagnostic electrocardiographic devices) lists for any input
+  lead, as cited, and the differential input impedance is about 2.4 Mohm at tt and 2.1 Mohm at ss_cold.
+  Through the 620 kohm of the standards' input impedance test, that drops a 0.67 Hz signal by about 21 %
+  at tt and 23 % at ss_cold against 20 %. Both need an input impedance boost, which is not built.
+- With FAST high the output's DC takes longer than 5 ms to settle after a 300 mV electrode step (see
+  "Results"), so hold FAST at least 7 ms.
+- A 10 mVpp signal swings each OTA output by 250 mV in the chopped domain, where the Rf strings conduct
+  unevenly and the common-mode sense is linear over about 70 mV: at ss_cold 10 mVpp cost 3.2 dB in runs
+  made before the blanking (see "Input range").
 - Pulled 100 mV below VCM, the OTA inputs recover through the pseudo-resistors at a slew of about I0 over
   their capacitance, and at ss_cold they are still about 21 mV away after 50 ms and 3.6 mV after 80 ms.
 - One of ten mismatch samples at ss_cold once latched an Rf string after power-up, before the OTA's

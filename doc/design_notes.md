@@ -447,11 +447,11 @@ common mode rising 1.1 mV/ms, and with the blanking 40.2 dB with the common mode
 window.
 
 **Blanking window.** Each edge starts a ramp, a MIM plate of four units precharged to VDD and discharged by
-eight 2/20 um IBIAS diode fingers in series (about 125 nA), and the window lasts until the ramp crosses the
+eight 2/20 um IBIAS diode fingers in series (about 120 nA), and the window lasts until the ramp crosses the
 next inverter's threshold. `signoff sim signoff/pemca.toml blank` gave 6.13 to 6.77 us over the corners,
 within 0.06 us between the two edges, and the switches open 4.3 to 10.3 ns before the entering phase
 crosses VDD/2. Rb and Rf conduct 93.6 % of the time at tt, so the model testbench divides both by that
-share, which it reads from the same deck. The supply current at tt rose from 93.80 to 93.84 uA.
+share, which it reads from the same deck. The supply current at tt read 93.84 uA in the tone testbench, against 93.8 uA before.
 
 **What the open ends carry.** Node voltages of the servo testbench at tt (10 kohm, +300 mV, every node
 saved, run by hand) around the edges at 10.0 and 10.1 ms: the opening switch's channel charge, mostly the
@@ -501,3 +501,14 @@ capacitive electrode delivers its charge within tens of nanoseconds. With Rb and
 Without the resistors the 10 kohm case misses its DC and its common mode still moves, so the resistors stay,
 and with them their noise: `signoff sim signoff/pemca.toml noise --corner tt` read 33.17 nV/rtHz with them and
 30.53 nV/rtHz without.
+
+**FAST on Rb and Rf, with the blanking.** The FAST of the first servo also raised the current of Rb and Rf 30
+times, and lost the fine loop's control at +300 mV (35.4 dB at tt), because the faster Rf conducted the edge
+steps. With Rb and Rf blanked it was tried again in a copy of the channel, with 29 fingers of the VPR sink
+switched in by FAST in `pemca_bias`. The servo testbench at tt (10 kohm, +300 mV, FAST 7 ms) then gave
+39.79 dB, a common-mode shift of 1.0 mV and 35.1 uV of output DC, against 39.94 dB and 17.8 uV with FAST on
+R_int alone: the blanking removes the collapse, but the return of Rb and Rf to their slow values at the
+release of FAST moves the output's DC. The start from 100 mV below VCM at ss_cold with FAST high for 5 ms
+(design review row 4) was started in the same copy and stopped unfinished after 20 minutes, so that it
+would not slow the CI run beside it. FAST therefore still acts on R_int alone, and rows 4 and 16 stay
+open.

@@ -38,8 +38,8 @@ differential half-circuit and in SI units unless the name says otherwise.
 | `+cfb_f=` | feedback capacitor Cfb, effective at 5 kHz |
 | `+cg_f=` | the rest of the capacitance at the OTA input node to AC ground (OTA input, wiring) |
 | `+cc_f=` | capacitance of the chopper-side node of Cin to ground (bottom plates, wiring, switches) |
-| `+rb_ohm=` | input bias pseudo-resistor Rb, OTA input to VCM |
-| `+rf_ohm=` | feedback pseudo-resistor string Rf, across Cfb |
+| `+rb_ohm=` | input bias pseudo-resistor Rb, OTA input to VCM, its mean value between the blanking windows |
+| `+rf_ohm=` | feedback pseudo-resistor string Rf, across Cfb, the same way |
 | `+ron_ohm=` | on-resistance of one input chopper switch |
 | `+relec_ohm=` | electrode (source) resistance of each input |
 | `+r1_ohm=`, `+c1_f=`, `+r2_ohm=`, `+c2_f=` | the two low-pass sections, per side in differential mode |
@@ -151,7 +151,9 @@ by the trapezoid rule therefore sees the settling. The held noise is flat within
 - The common mode is not modelled: the CMFB loop, the start-up of the inputs, and the pumping of GP and GN
   by a large chopped output through the asymmetric pseudo-resistors.
 - The pseudo-resistors and the switches are linear. Charge injection, clock feedthrough and the
-  on-resistance of the output chopper are left out.
+  on-resistance of the output chopper are left out. Rb and Rf conduct all the time, with the mean value that
+  the blanking leaves: the model testbench measures them with their switches closed and divides them by
+  the share of the period outside the two windows, which it reads from the blanking testbench's deck.
 - The OTA is a single-pole fit, with no second pole.
 - The only noise is the white input density. Flicker noise, the 4kT noise of the filter resistors and the
   folding of noise from the chopper harmonics enter only through the value of `+vn_nv=`, and the offset only

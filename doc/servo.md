@@ -79,7 +79,7 @@ loop's error.
 
 `pemca_blank` opens Rf at the OTA outputs and Rb at VCM for a window after each edge of CLK, so no
 pseudo-resistor sees the steps. Each edge starts a ramp: a plate of four MIM units, precharged to VDD while
-its half of the clock is low, is discharged by eight 2/20 um IBIAS diode fingers in series (about 125 nA)
+its half of the clock is low, is discharged by eight 2/20 um IBIAS diode fingers in series (about 120 nA)
 while it is high. The window lasts until the ramp crosses the threshold of the next inverter, 6.1 to 6.8 us
 over the corners, and a gate of the clock and the squared ramp of each edge drives BLK and BLKB. The cell
 takes CLK from the pin, not from the drawn clock generator, and opens the switches 4 to 10 ns before the
@@ -89,9 +89,9 @@ about 94 % of the time, so their mean values rise by about 7 %, which the model 
 
 | Device | Size | Reason |
 |---|---|---|
-| ramp plate | 4 units of cap_mim_m3_1 10 x 10 um an edge | 0.82 pF over 125 nA gives about 6 us with VDD/2 of swing |
+| ramp plate | 4 units of cap_mim_m3_1 10 x 10 um an edge | 0.82 pF over 120 nA gives about 6 us with VDD/2 of swing |
 | ramp sink | eight 2/20 um NMOS in series at VBN an edge | 2/160 um, one eighth of the IBIAS diode's current, from the same finger |
-| first inverter on a ramp | 0.42/2 and 0.84/2 um | long, so the slow ramp draws about 1 uA of crowbar current |
+| first inverter on a ramp | 0.42/2 and 0.84/2 um | long, to limit the crowbar current while the slow ramp crosses |
 | blanking switch | NMOS and PMOS 0.42/0.15 um | minimum, so the open end takes little charge |
 
 The window must outlast the step at every corner with both electrode models and stay short against the
