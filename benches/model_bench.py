@@ -1,5 +1,6 @@
 """Real-number model of the channel against its transistors, at one corner."""
 
+import argparse
 import cmath
 import math
 import os
@@ -368,7 +369,15 @@ def run_model(parameters):
     return model_gain(run.stdout)
 
 
-def main():
+def parse_arguments(argv):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--parameters", action="store_true",
+                        help="run the held-node deck alone and print the capacitors that set the gain")
+    return parser.parse_args(argv)
+
+
+def main(argv=None):
+    arguments = parse_arguments(argv)
     start = os.times()
 
     # held-node parameters
@@ -378,6 +387,13 @@ def main():
         body[control:control] = wire_loads(CHANNEL, renames)
     folder = run_deck("params", body)
     parameters = network_parameters(read_ac(folder))
+
+    # The gain-setting capacitors alone, a short testbench for the faults check
+    if arguments.parameters:
+        report("ratio", parameters["cin_f"] / parameters["cfb_f"])
+        report("cin_pf", parameters["cin_f"] * 1e12)
+        report("cfb_ff", parameters["cfb_f"] * 1e15)
+        return
     parameters["vos_servo_uv"] = servo_offset(os.path.join(folder, "model_servo_op"), parameters["servo_a0"]) * 1e6
     servo_fu = parameters.pop("servo_fu_hz")
 

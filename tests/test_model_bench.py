@@ -326,3 +326,10 @@ def test_printed_number_rejects_missing_repeated_and_garbled():
         model_bench.printed_number("blank_rise_us = 6.4\nblank_rise_us = 6.5\n", "blank_rise_us")
     with pytest.raises(MeasureError, match="not a number"):
         model_bench.printed_number("blank_rise_us = 6.4.1\n", "blank_rise_us")
+
+
+def test_arguments_select_the_short_run():
+    assert model_bench.parse_arguments(["--parameters"]).parameters
+    assert not model_bench.parse_arguments([]).parameters
+    with pytest.raises(SystemExit):
+        model_bench.parse_arguments(["--gain"])

@@ -486,6 +486,14 @@ release, while the same run with the tone showed a slope of 1 V/s in a fit with 
 slope is the tone's second harmonic, which leaks into the slope term over one tone period and not into
 the DC term.
 
+**Jumps at ss_cold with 10 kohm electrodes.** The servo testbench at every corner and electrode
+(`signoff sim signoff/pemca.toml servo`, 20 runs) met the gain everywhere but at ss_cold with 10 kohm
+(43.13 and 43.88 dB at +300 and -300 mV). Half-period values of the OTA outputs there show the chopped
+output jumping to about 150 mV of the wrong sign for one clock period, every 0.6 to 0.8 ms from about
+13 ms on, and the input common mode stepping by 1 mV. The 51 kohm with 47 nF case at the same corner and
+the 10 kohm case at the other corners do not jump. Their cause was not found in this round, and the
+servo rows at ss_cold stay open.
+
 **DAC timing.** The far-plate resistors (R C = 460 ns) match the DAC's charge to a 10 kohm electrode, and a
 capacitive electrode delivers its charge within tens of nanoseconds. With Rb and Rf blanked the runs decide.
 `pemca_cnet` generated with `--match-ns 0` (no resistors), the same servo testbench at tt and +300 mV, FAST
