@@ -176,8 +176,10 @@ round, on real electrodes (findings 19, 20, 22, 23 and 24 of the plan's review).
        and the top ``pemca_channel.spice``. It reads Cin, Cfb, Rb, Rf, the input switch and the low-pass
        sections from held-node AC runs of the netlist's own blocks.
      - The model testbench at every corner (rows ``model_gain`` and ``model_gain_own``), and the
-       ``feedback_cap`` fault of CI, whose doubled Cfb the model must follow until the row on its own gain
-       fails.
+       ``feedback_cap`` fault of CI, whose doubled Cfb halves the capacitor ratio that the model reads from
+       the same held-node deck (row ``model_ratio``, 50.7 at ss_cold under the fault, ``signoff sim`` in a
+       patched copy). The row on the model's own gain followed the fault to 33.9 dB in earlier CI runs; it
+       moved to the ratio so that the faults check no longer reruns the whole model testbench.
    * - 18
      - The closed loop settles with 0.2 to 0.4 us after each chopper edge and the electrodes into Cin
        with about 0.4 us. An explicit model update at 1 us diverges within half a period, and an exact

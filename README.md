@@ -36,38 +36,58 @@ code zero except the servo's own rows.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Testbench | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| gain at 100 Hz (dB) | 39.5 to 40.5 | 39.97 | 40.05 | 40.00 | 39.89 | 39.80 | tone | extracted core |
-| model against transistors (dB) | 0.3 or less | 0.102 | 0.231 | 0.167 | 0.006 | 0.094 | model | model and extracted core |
+| gain at 100 Hz (dB) | 39.5 to 40.5 | 40.00 | 40.10 | 40.04 | 39.90 | 39.81 | tone | extracted core |
+| model against transistors (dB) | 0.3 or less | 0.126 | 0.285 | 0.207 | 0.013 | 0.089 | model | model and extracted core |
 | input noise, 0.5 to 150 Hz (nV/rtHz) | 40 or less | 33.2 | 32.6 | 35.5 | 32.0 | 35.7 | noise | extracted core |
-| of it, the servo integrator at baseband (nV/rtHz) | | 8.1 | 6.6 | 8.0 | 8.5 | 10.9 | noise | extracted core |
-| residual offset, worst of 10 samples (uV) | 20 or less | 6.99 | 6.49 | 6.77 | 7.42 | 11.35 | offset | extracted core |
+| of it, the servo integrator at baseband (nV/rtHz) |  | 8.1 | 6.6 | 7.9 | 8.5 | 10.9 | noise | extracted core |
+| residual offset, worst of 10 samples (uV) | 20 or less | 4.62 | 4.46 | 4.81 | 4.54 | 4.98 | offset | extracted core |
 | dead time, phase 1 to 2 (ns) | 3 to 12 | 6.79 | 9.64 | 10.63 | 4.57 | 5.23 | deadtime | extracted core |
 | dead time, phase 2 to 1 (ns) | 3 to 12 | 6.80 | 9.65 | 10.65 | 4.57 | 5.24 | deadtime | extracted core |
 | differential phase margin (deg) | 60 or more | 137.7 | 141.5 | 139.4 | 137.2 | 135.9 | loop | extracted core |
-| same, worst of shorted electrodes and leads off (deg) | 60 or more | | | 87.7 (leads off) | | | loop | extracted core |
-| common-mode phase margin (deg) | 60 or more | 75.6 | 77.6 | 77.6 | 74.0 | 76.9 | loop | extracted core |
-| input common-mode error after start-up (mV) | 10 or less | 3.79 | 3.72 | 3.05 | 5.01 | 3.32 | startup | extracted core |
-| supply current (uA) | 120 or less, tt | 93.8 | 94.5 | 94.7 | 92.9 | 93.0 | tone | extracted core |
-| gain on +300 / -300 mV of electrode offset (dB) | 39.5 to 40.5 | 39.52 / 39.81 | 39.28 / 40.10 | 40.96 / 40.72 | 39.89 / 39.93 | 39.79 / 39.75 | servo | extracted core |
-| output DC after FAST, at the input, +300 / -300 mV (uV) | 20 or less | 8.2 / 19.9 | 208.0 / 184.4 | 100.1 / 100.0 | 3.0 / 6.3 | 4.5 / 6.9 | servo | extracted core |
-| settling after a 300 mV step, FAST high (ms) | 5 or less | 5.4 | 5.8 | 4.6 | 5.2 | 5.6 | settle | extracted core |
+| same, shorted electrodes / leads off (deg) | 60 or more | 114.2 / 92.8 | 114.9 / 88.1 | 113.9 / 87.8 | 117.2 / 100.1 | 117.8 / 101.8 | loop | extracted core |
+| common-mode phase margin (deg) | 60 or more | 75.6 | 77.6 | 77.6 | 74.0 | 77.0 | loop | extracted core |
+| input common-mode error after start-up (mV) | 10 or less | 4.49 | 3.74 | 3.69 | 4.81 | 3.17 | startup | extracted core |
+| supply current (uA) | 120 or less, tt | 93.8 | 94.5 | 94.7 | 92.9 | 93.2 | tone | extracted core |
+| gain on +300 / -300 mV, 10 kohm (dB) | 39.5 to 40.5 | 39.94 / 39.65 | 43.13 / 43.88 | 39.90 / 40.05 | 39.78 / 39.77 | 39.74 / 39.70 | servo | extracted core |
+| output DC after FAST at the input, 10 kohm (uV) | 20 or less | 17.8 / 2.5 | 4.9 / 128.5 | 24.0 / 9.1 | 5.1 / 3.2 | 3.9 / 0.6 | servo | extracted core |
+| input common-mode shift, 10 kohm (mV) | 10 or less | 1.03 / 1.05 | no value / no value | 0.62 / 0.75 | 1.26 / 1.25 | 1.33 / 1.33 | servo | extracted core |
+| electrode current at +300 / -300 mV, 10 kohm (nA) |  | 126.2 / 126.2 | 143.1 / 143.1 | 143.1 / 143.2 | 110.4 / 110.4 | 110.4 / 110.4 | servo | extracted core |
+| lower OTA output, minimum, 10 kohm (mV) |  | 335 / 334 | 338 / 339 | 256 / 258 | 331 / 331 | 417 / 417 | servo | extracted core |
+| gain on +300 / -300 mV, 51 kohm with 47 nF (dB) | 39.5 to 40.5 | 39.70 / 39.66 | 39.64 / 39.57 | 39.64 / 39.64 | 39.60 / 39.58 | 39.60 / 39.58 | servo | extracted core |
+| output DC after FAST at the input, 51 kohm with 47 nF (uV) | 20 or less | 3.5 / 9.7 | 11.7 / 20.9 | 3.1 / 21.9 | 12.0 / 21.2 | 15.7 / 22.9 | servo | extracted core |
+| input common-mode shift, 51 kohm with 47 nF (mV) | 10 or less | 2.85 / 2.94 | 1.67 / 1.87 | 2.01 / 2.20 | 1.97 / 2.02 | 1.78 / 1.85 | servo | extracted core |
+| electrode current at +300 / -300 mV, 51 kohm with 47 nF (nA) |  | 120.9 / 121.0 | 136.5 / 136.5 | 136.9 / 136.5 | 106.3 / 106.4 | 106.5 / 106.3 | servo | extracted core |
+| lower OTA output, minimum, 51 kohm with 47 nF (mV) |  | 128 / 127 | 132 / 132 | 160 / 161 | 114 / 114 | 147 / 147 | servo | extracted core |
+| settling after a 300 mV step, FAST high (ms) | 5 or less | no value | no value | no value | 4.6 | 5.6 | settle | extracted core |
 | fine loop phase margin, FAST low / high (deg) | 60 or more | 90.0 / 82.6 | 90.0 / 84.0 | 90.0 / 81.6 | 90.0 / 84.2 | 90.0 / 83.3 | model | model, block figures of the schematic |
 | fine loop high-pass corner (Hz) | 0.5 or less | 0.260 | 0.200 | 0.232 | 0.290 | 0.381 | model | model, block figures of the schematic |
+| blanking window, rising / falling edge (us) | 4 to 10 | 6.41 / 6.39 | 6.74 / 6.77 | 6.41 / 6.41 | 6.19 / 6.19 | 6.13 / 6.18 | blank | extracted core |
+| blanking lead on the entering phase, rising / falling (ns) | 1 or more | 6.9 / 6.6 | 9.1 / 9.2 | 9.8 / 10.3 | 4.6 / 4.3 | 5.1 / 5.2 | blank | extracted core |
+| one DAC step, signed (mV) | 10.0 to 10.8 | 10.396 | 10.396 | 10.396 | 10.396 | 10.396 | dac | extracted core |
 
-The figures come from the CI run of commit c76f428 (`.ci/run` on a clean clone, `signoff run
-signoff/pemca.toml`), whose design and testbenches this tree has. The supply current is judged at tt alone.
+The figures come from the CI run of commit d685295 (`.ci/run` on a clean clone, `signoff run
+signoff/pemca.toml`), whose design and testbenches this tree has, except the servo, settling, blanking and
+DAC rows, which come from `signoff sim signoff/pemca.toml BENCH` on the same tree. That CI run was
+stopped during its servo runs, and those that it finished read the same figures to the last digit. The supply current is judged at tt alone. The servo rows run with two electrode models on each
+input, 10 kohm and 51 kohm in parallel with 47 nF (the general test circuit of IEC 60601-2-27, as cited).
 
-The electrode offset servo cancels +/-300 mV within the gain row at tt, ff_cold and ff_hot and at -300 mV
-at ss_cold, and holds the output's DC after FAST within 20 uV at tt, ff_cold and ff_hot; at ss_cold and
-ss_hot the DC misses (up to 208 uV) and so does the gain at ss_hot and at +300 mV at ss_cold, and the
-settling with FAST high takes 4.6 to 5.8 ms against 5 ms. These rows stand open in
-`signoff/pending`, and `doc/design_notes.md` records the attempts. The servo fault (`dac_sign_swapped`)
-stands open with them, because signoff judges a fault only on a row that passes without it. The stretch goal on noise (30 nV/rtHz)
-is missed at every corner, because the 95 DAC and fine units on each OTA input raise its noise factor, as
-the plan's budget of 33 nV/rtHz at ff_hot foresaw. The stretch goal on offset (5 uV) is missed by some
-samples at every corner. The crossing and mismatch records in `doc/records/` (`make crossings`, `make
-mismatch-records`), the start-up cases (`make startup-cases`) and the datasheet's range records were made
-before the servo was added and have not been rerun with it.
+Rf and Rb are opened at their low-impedance ends for 6.1 to 6.8 us after each clock edge (`pemca_blank`),
+so the steps of the OTA outputs on every edge no longer pump the OTA inputs' common mode. The servo then
+holds the gain on +/-300 mV of electrode offset with both electrode models at every corner but ss_cold
+with 10 kohm, where the chopped output jumps for one clock period every 0.6 to 0.8 ms (43.1 and 43.9 dB),
+and the common mode moves by at most 2.9 mV against the same channel at code zero. The output's DC after
+FAST meets 20 uV in 14 of the 20 runs, misses by 1 to 4 uV in five and by 109 uV at ss_cold with 10 kohm at
+-300 mV. The settling with FAST high gives no value at tt, ss_cold and ss_hot, where the output's DC still
+moves in the last 2 ms of the run. These rows stand open in `signoff/pending`, and
+`doc/design_notes.md` records the attempts. The planted DAC fault (`dac_sign_swapped`) now fails a short
+testbench of the DAC alone (`dac_step`, -10.40 mV under the fault), a slip in the blanking gate
+(`blank_ramp_swapped`) leaves the falling-edge window without a value, and the feedback-capacitor fault
+(`feedback_cap`) halves the model's capacitor ratio (`model_ratio`, 50.7), each seen with `signoff sim` in a
+patched copy at one corner; no whole faults check has run on these three yet. The stretch goal on noise (30 nV/rtHz) is missed at every corner, because the 95 DAC and fine
+units on each OTA input raise its noise factor, as the plan's budget of 33 nV/rtHz at ff_hot foresaw. The
+stretch goal on offset (5 uV) is met at every corner. The crossing and mismatch records in `doc/records/`
+(`make crossings`, `make mismatch-records`), the start-up cases (`make startup-cases`) and the datasheet's
+range records were made before the servo was added and have not been rerun with it.
 
 `doc/datasheet.md` is the channel's datasheet, with the servo's use and figures, its input range, noise
 budget, area and curves, `doc/servo.md` describes the servo's blocks, and `doc/model.md` the real-number

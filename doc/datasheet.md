@@ -51,8 +51,9 @@ low.
 Every figure below is a simulation. "Extracted core" means that the drawn clock generator and both chopper
 quads are extracted from their layouts and the other four blocks are simulated from their schematics with
 estimated wire loads. "Model" means the real-number model of `doc/model.md`. Each figure comes from
-the CI run of commit c76f428 (`signoff run signoff/pemca.toml` in `.ci/run` on a clean clone), whose
-design and testbenches this tree has, with the testbench named in the table. The offset gives the worst of
+the CI run of commit d685295 (`signoff run signoff/pemca.toml` in `.ci/run` on a clean clone), whose
+design and testbenches this tree has, with the testbench named in the table, and the servo rows also from
+`signoff sim signoff/pemca.toml servo` on the same tree. The offset gives the worst of
 ten fixed-seed mismatch samples. The noise is
 a .noise estimate with the clock held in phase 1, folded from 5 kHz and its odd harmonics up to the 15th
 into 0.5 to 150 Hz, because ngspice has no periodic noise analysis. `signoff run signoff/pemca.toml`
@@ -60,29 +61,41 @@ judges the same rows in CI.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Testbench | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| gain at 100 Hz (dB) | 39.5 to 40.5 | 39.97 | 40.05 | 40.00 | 39.89 | 39.80 | tone | extracted core |
-| model against transistors (dB) | 0.3 or less | 0.102 | 0.231 | 0.167 | 0.006 | 0.094 | model | model and extracted core |
+| gain at 100 Hz (dB) | 39.5 to 40.5 | 40.00 | 40.10 | 40.04 | 39.90 | 39.81 | tone | extracted core |
+| model against transistors (dB) | 0.3 or less | 0.126 | 0.285 | 0.207 | 0.013 | 0.089 | model | model and extracted core |
 | input noise, 0.5 to 150 Hz (nV/rtHz) | 40 or less | 33.2 | 32.6 | 35.5 | 32.0 | 35.7 | noise | extracted core |
-| of it, the servo integrator at baseband (nV/rtHz) | | 8.1 | 6.6 | 8.0 | 8.5 | 10.9 | noise | extracted core |
-| residual offset, worst of 10 samples (uV) | 20 or less | 6.99 | 6.49 | 6.77 | 7.42 | 11.35 | offset | extracted core |
+| of it, the servo integrator at baseband (nV/rtHz) |  | 8.1 | 6.6 | 7.9 | 8.5 | 10.9 | noise | extracted core |
+| residual offset, worst of 10 samples (uV) | 20 or less | 4.62 | 4.46 | 4.81 | 4.54 | 4.98 | offset | extracted core |
 | dead time, phase 1 to 2 (ns) | 3 to 12 | 6.79 | 9.64 | 10.63 | 4.57 | 5.23 | deadtime | extracted core |
 | dead time, phase 2 to 1 (ns) | 3 to 12 | 6.80 | 9.65 | 10.65 | 4.57 | 5.24 | deadtime | extracted core |
 | differential phase margin (deg) | 60 or more | 137.7 | 141.5 | 139.4 | 137.2 | 135.9 | loop | extracted core |
-| same, worst of shorted electrodes and leads off (deg) | 60 or more | | | 87.7 (leads off) | | | loop | extracted core |
-| common-mode phase margin (deg) | 60 or more | 75.6 | 77.6 | 77.6 | 74.0 | 76.9 | loop | extracted core |
-| input common-mode error after start-up (mV) | 10 or less | 3.79 | 3.72 | 3.05 | 5.01 | 3.32 | startup | extracted core |
-| supply current (uA) | 120 or less, tt | 93.8 | 94.5 | 94.7 | 92.9 | 93.0 | tone | extracted core |
-| gain on +300 / -300 mV of electrode offset (dB) | 39.5 to 40.5 | 39.52 / 39.81 | 39.28 / 40.10 | 40.96 / 40.72 | 39.89 / 39.93 | 39.79 / 39.75 | servo | extracted core |
-| output DC after FAST, at the input, +300 / -300 mV (uV) | 20 or less | 8.2 / 19.9 | 208.0 / 184.4 | 100.1 / 100.0 | 3.0 / 6.3 | 4.5 / 6.9 | servo | extracted core |
-| settling after a 300 mV step, FAST high (ms) | 5 or less | 5.4 | 5.8 | 4.6 | 5.2 | 5.6 | settle | extracted core |
+| same, shorted electrodes / leads off (deg) | 60 or more | 114.2 / 92.8 | 114.9 / 88.1 | 113.9 / 87.8 | 117.2 / 100.1 | 117.8 / 101.8 | loop | extracted core |
+| common-mode phase margin (deg) | 60 or more | 75.6 | 77.6 | 77.6 | 74.0 | 77.0 | loop | extracted core |
+| input common-mode error after start-up (mV) | 10 or less | 4.49 | 3.74 | 3.69 | 4.81 | 3.17 | startup | extracted core |
+| supply current (uA) | 120 or less, tt | 93.8 | 94.5 | 94.7 | 92.9 | 93.2 | tone | extracted core |
+| gain on +300 / -300 mV, 10 kohm (dB) | 39.5 to 40.5 | 39.94 / 39.65 | 43.13 / 43.88 | 39.90 / 40.05 | 39.78 / 39.77 | 39.74 / 39.70 | servo | extracted core |
+| output DC after FAST at the input, 10 kohm (uV) | 20 or less | 17.8 / 2.5 | 4.9 / 128.5 | 24.0 / 9.1 | 5.1 / 3.2 | 3.9 / 0.6 | servo | extracted core |
+| input common-mode shift, 10 kohm (mV) | 10 or less | 1.03 / 1.05 | no value / no value | 0.62 / 0.75 | 1.26 / 1.25 | 1.33 / 1.33 | servo | extracted core |
+| electrode current at +300 / -300 mV, 10 kohm (nA) |  | 126.2 / 126.2 | 143.1 / 143.1 | 143.1 / 143.2 | 110.4 / 110.4 | 110.4 / 110.4 | servo | extracted core |
+| lower OTA output, minimum, 10 kohm (mV) |  | 335 / 334 | 338 / 339 | 256 / 258 | 331 / 331 | 417 / 417 | servo | extracted core |
+| gain on +300 / -300 mV, 51 kohm with 47 nF (dB) | 39.5 to 40.5 | 39.70 / 39.66 | 39.64 / 39.57 | 39.64 / 39.64 | 39.60 / 39.58 | 39.60 / 39.58 | servo | extracted core |
+| output DC after FAST at the input, 51 kohm with 47 nF (uV) | 20 or less | 3.5 / 9.7 | 11.7 / 20.9 | 3.1 / 21.9 | 12.0 / 21.2 | 15.7 / 22.9 | servo | extracted core |
+| input common-mode shift, 51 kohm with 47 nF (mV) | 10 or less | 2.85 / 2.94 | 1.67 / 1.87 | 2.01 / 2.20 | 1.97 / 2.02 | 1.78 / 1.85 | servo | extracted core |
+| electrode current at +300 / -300 mV, 51 kohm with 47 nF (nA) |  | 120.9 / 121.0 | 136.5 / 136.5 | 136.9 / 136.5 | 106.3 / 106.4 | 106.5 / 106.3 | servo | extracted core |
+| lower OTA output, minimum, 51 kohm with 47 nF (mV) |  | 128 / 127 | 132 / 132 | 160 / 161 | 114 / 114 | 147 / 147 | servo | extracted core |
+| settling after a 300 mV step, FAST high (ms) | 5 or less | no value | no value | no value | 4.6 | 5.6 | settle | extracted core |
 | fine loop phase margin, FAST low / high (deg) | 60 or more | 90.0 / 82.6 | 90.0 / 84.0 | 90.0 / 81.6 | 90.0 / 84.2 | 90.0 / 83.3 | model | model, block figures of the schematic |
 | fine loop high-pass corner (Hz) | 0.5 or less | 0.260 | 0.200 | 0.232 | 0.290 | 0.381 | model | model, block figures of the schematic |
+| blanking window, rising / falling edge (us) | 4 to 10 | 6.41 / 6.39 | 6.74 / 6.77 | 6.41 / 6.41 | 6.19 / 6.19 | 6.13 / 6.18 | blank | extracted core |
+| blanking lead on the entering phase, rising / falling (ns) | 1 or more | 6.9 / 6.6 | 9.1 / 9.2 | 9.8 / 10.3 | 4.6 / 4.3 | 5.1 / 5.2 | blank | extracted core |
+| one DAC step, signed (mV) | 10.0 to 10.8 | 10.396 | 10.396 | 10.396 | 10.396 | 10.396 | dac | extracted core |
 
 The model testbench runs the transistor tone, noise, offset and dead-time testbenches itself at each corner
 (the same decks as the tone, noise, offset and deadtime testbenches, with nominal devices for its offset),
 so those rows name it. The loop testbench runs with electrodes of 10 kohm, 1 mohm and 1 Gohm at each
 corner. The
-stretch goals are met at every corner: noise of 30 nV/rtHz or less and residual offset of 5 uV or less.
+stretch goal on offset (5 uV or less) is met at every corner, and the one on noise (30 nV/rtHz or less) is
+missed at every corner.
 
 ## Model
 
@@ -198,9 +211,9 @@ about 0.6 s, so release FAST with the electrodes quiet where you can.
 The servo rows run with two electrode models on each input: 10 kohm, and 51 kohm in parallel with 47 nF,
 the general test circuit of IEC 60601-2-27 (electrocardiographic monitoring equipment, as cited). On every
 chopper edge the electrodes move Cin Ve onto the OTA inputs and the DAC moves its own charge against it.
-The two arrive at different times, so the OTA outputs step on every edge, by about 0.4 V with 10 kohm and
-to within 0.15 V of VSS with the capacitive electrode (the lower OTA output's minimum below), and settle
-within 3 to 5 us. `pemca_blank` opens Rf and Rb for 6.1 to 6.8 us after each edge, so the steps move no
+The two arrive at different times, so the OTA outputs step on every edge, by 0.3 to 0.5 V with 10 kohm and
+to within 0.11 to 0.16 V of VSS with the capacitive electrode (the lower OTA output's minimum below), and
+settle within 3 to 5 us. `pemca_blank` opens Rf and Rb for 6.1 to 6.8 us after each edge, so the steps move no
 charge through them (`doc/servo.md`).
 
 The input is a switched capacitance, 1/(2 f Cin) or about 2.4 Mohm differential at tt, and the electrodes
@@ -215,11 +228,36 @@ proportion to the code: 3 n/202 of it at code n, 0.46 at code 31. The channel's 
 sqrt(40^2 - 35.7^2) = 18 nV/rtHz at the input at ff_hot, so the full code tolerates about 39 nV/rtHz of
 VCM noise from 0.5 to 150 Hz; the bench's VCM (0.7 V through 10 kohm and 100 nF) is far quieter.
 
-The rows of the servo, over the corners, are simulations of the channel with the extracted core in the
-@@CI run, except the margins and the corner, which come from the block figures that the model testbench
-measures from the schematic of the servo blocks.
+The rows of the servo, over the corners, are simulations of the channel with the extracted core,
+from `signoff sim signoff/pemca.toml servo` and the CI run of commit d685295 on the same tree, except the
+margins and the corner, which come from the block figures that the model testbench measures from the
+schematic of the servo blocks. The lower OTA output's minimum is taken over the window, so it includes the
+step on every edge, and the electrode current is the mean over whole chopper periods.
 
-@@SERVO_TABLE
+| Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Testbench | Netlist |
+|---|---|---|---|---|---|---|---|---|
+| gain on +300 / -300 mV, 10 kohm (dB) | 39.5 to 40.5 | 39.94 / 39.65 | 43.13 / 43.88 | 39.90 / 40.05 | 39.78 / 39.77 | 39.74 / 39.70 | servo | extracted core |
+| output DC after FAST at the input, 10 kohm (uV) | 20 or less | 17.8 / 2.5 | 4.9 / 128.5 | 24.0 / 9.1 | 5.1 / 3.2 | 3.9 / 0.6 | servo | extracted core |
+| input common-mode shift, 10 kohm (mV) | 10 or less | 1.03 / 1.05 | no value / no value | 0.62 / 0.75 | 1.26 / 1.25 | 1.33 / 1.33 | servo | extracted core |
+| electrode current at +300 / -300 mV, 10 kohm (nA) |  | 126.2 / 126.2 | 143.1 / 143.1 | 143.1 / 143.2 | 110.4 / 110.4 | 110.4 / 110.4 | servo | extracted core |
+| lower OTA output, minimum, 10 kohm (mV) |  | 335 / 334 | 338 / 339 | 256 / 258 | 331 / 331 | 417 / 417 | servo | extracted core |
+| gain on +300 / -300 mV, 51 kohm with 47 nF (dB) | 39.5 to 40.5 | 39.70 / 39.66 | 39.64 / 39.57 | 39.64 / 39.64 | 39.60 / 39.58 | 39.60 / 39.58 | servo | extracted core |
+| output DC after FAST at the input, 51 kohm with 47 nF (uV) | 20 or less | 3.5 / 9.7 | 11.7 / 20.9 | 3.1 / 21.9 | 12.0 / 21.2 | 15.7 / 22.9 | servo | extracted core |
+| input common-mode shift, 51 kohm with 47 nF (mV) | 10 or less | 2.85 / 2.94 | 1.67 / 1.87 | 2.01 / 2.20 | 1.97 / 2.02 | 1.78 / 1.85 | servo | extracted core |
+| electrode current at +300 / -300 mV, 51 kohm with 47 nF (nA) |  | 120.9 / 121.0 | 136.5 / 136.5 | 136.9 / 136.5 | 106.3 / 106.4 | 106.5 / 106.3 | servo | extracted core |
+| lower OTA output, minimum, 51 kohm with 47 nF (mV) |  | 128 / 127 | 132 / 132 | 160 / 161 | 114 / 114 | 147 / 147 | servo | extracted core |
+| settling after a 300 mV step, FAST high (ms) | 5 or less | no value | no value | no value | 4.6 | 5.6 | settle | extracted core |
+| fine loop phase margin, FAST low / high (deg) | 60 or more | 90.0 / 82.6 | 90.0 / 84.0 | 90.0 / 81.6 | 90.0 / 84.2 | 90.0 / 83.3 | model | model, block figures of the schematic |
+| fine loop high-pass corner (Hz) | 0.5 or less | 0.260 | 0.200 | 0.232 | 0.290 | 0.381 | model | model, block figures of the schematic |
+| blanking window, rising / falling edge (us) | 4 to 10 | 6.41 / 6.39 | 6.74 / 6.77 | 6.41 / 6.41 | 6.19 / 6.19 | 6.13 / 6.18 | blank | extracted core |
+| blanking lead on the entering phase, rising / falling (ns) | 1 or more | 6.9 / 6.6 | 9.1 / 9.2 | 9.8 / 10.3 | 4.6 / 4.3 | 5.1 / 5.2 | blank | extracted core |
+| one DAC step, signed (mV) | 10.0 to 10.8 | 10.396 | 10.396 | 10.396 | 10.396 | 10.396 | dac | extracted core |
+
+The gain misses only at ss_cold with 10 kohm, where the chopped output jumps by about 150 mV for one clock
+period every 0.6 to 0.8 ms and the common mode moves too much for a shift to be given, and there the
+output's DC reaches 128.5 uV at -300 mV. Elsewhere the output's DC misses by 1 to 4 uV at -300 mV with the capacitive electrode at ss_cold, ss_hot, ff_cold and ff_hot and at
++300 mV with 10 kohm at ss_hot. These rows and the settling with FAST high stand open in
+`signoff/pending`, and `doc/design_notes.md` records the attempts.
 
 `make servo-records` runs the model's long records of the fine loop at tt and ss_cold into
 `doc/records/servo/`, with the parameters that the model testbench measures at the corner (model, from the

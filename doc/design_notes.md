@@ -520,3 +520,13 @@ release of FAST moves the output's DC. The start from 100 mV below VCM at ss_col
 (design review row 4) was started in the same copy and stopped unfinished after 20 minutes, so that it
 would not slow the CI run beside it. FAST therefore still acts on R_int alone, and rows 4 and 16 stay
 open.
+
+**Simulation time of the blanking.** The blanking pulse ends a few microseconds after every clock edge,
+so every transient of the channel resolves a second event in each half period. A 2 ms piece of the tone
+testbench at tt, run by hand four times side by side, took 54.8 s of CPU with the blanking, 33.1 s with
+`pemca_blank` replaced by constant sources that keep the switches closed, 43.7 s with the cell running but
+the switches held closed, and 36.9 s with ideal pulses on the switches. Slower edges on BLK and BLKB (a
+5 ms piece, gate lengths of 1 and 2 um in the last stages) saved 7 %. The whole CI run grows accordingly
+(`doc/ci_times.md`), and the faults check no longer reruns the servo or the model testbench: the DAC fault
+is caught by one step of the DAC alone and the feedback-capacitor fault by the capacitor ratio of the
+held-node deck.
