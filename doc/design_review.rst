@@ -310,7 +310,9 @@ round, on real electrodes (findings 19, 20, 22, 23 and 24 of the plan's review).
        the same current in both states, and FAST stays high for 6 ms in the servo testbench. The output's
        DC then meets 20 uV at tt, ff_cold and ff_hot; ss_cold and ss_hot still miss (up to 208 uV in the CI
        run of commit c76f428, with the OTA inputs' common mode pumped to 766 mV at ss_hot), and the rows
-       stand in ``signoff/pending``.
+       stand in ``signoff/pending``. With Rb and Rf blanked (row 34) and the servo testbench started near
+       its settled state with FAST held 7 ms, the pumping is gone, and the output's DC meets 20 uV in 14 of
+       20 runs over both electrode models; the misses stand in ``signoff/pending``.
      - The rows ``servo_output_dc`` and ``servo_gain`` at every corner and both offsets.
    * - 33
      - An operating point that fails in every stepping method still leaves node voltages, and ngspice runs
@@ -372,7 +374,9 @@ round, on real electrodes (findings 19, 20, 22, 23 and 24 of the plan's review).
      - Twenty servo runs for the rows and ten more for the DAC fault put CI near 38 minutes (plan, fourth
        round, finding 24).
      - medium
-     - Servo runs start near their settled state and last 17 ms with a 6 ms run at code zero. The DAC fault
-       is caught by a short testbench of the DAC alone (one step and its sign, row ``dac_step``), so the
-       faults check no longer reruns the servo testbench.
-     - ``doc/ci_times.md`` from the CI run.
+     - Servo runs start near their settled state and last 17 ms with a 3 ms run at code zero. The DAC fault
+       fails a short testbench of the DAC alone (one step and its sign, row ``dac_step``) and the
+       feedback-capacitor fault the capacitor ratio of the held-node deck (row ``model_ratio``), so the
+       faults check no longer reruns the servo or the model testbench. The blanking itself made every
+       channel transient slower, and the whole CI is estimated at about 105 minutes, still over its aim.
+     - ``doc/ci_times.md``, from the CI run of d685295, stopped during its servo runs.

@@ -150,9 +150,9 @@ draws the core, then runs `signoff run` on every configuration in `signoff/`, an
 | CLK | in | 5 kHz chopper clock, 50 % duty, high is phase 1 | 0 to VDD, 5 ns edges, 1 kohm source |
 | IBIAS | in | bias current sunk by the channel | 1.0 uA from a source tied to VDD |
 | VCM | in | 0.7 V common-mode reference | through 10 kohm, 100 nF to VSS |
-| INP, INN | in | electrode inputs | 10 kohm each, source common mode at VCM |
+| INP, INN | in | electrode inputs | 10 kohm each, source common mode at VCM; the servo rows also use 51 kohm in parallel with 47 nF |
 | OUTP, OUTN | out | OUTP - OUTN = +100 (INP - INN), low-pass filtered | 2 pF each |
-| FAST | in | static, high after power-up or electrode contact: lowers R_int of the fine servo loop 530 to 690 times | high for the first 3 to 4 ms of a transient, then low |
+| FAST | in | static, high after power-up or electrode contact: lowers R_int of the fine servo loop 530 to 690 times | high for the first 3 ms of a transient, 7 ms in the servo testbench, then low |
 | CSIGN | in | static, sign of the coarse DAC code, high for INP above INN | from the offset the testbench applies |
 | C4 to C0 | in | static, magnitude of the coarse DAC code, C4 the MSB, one step of 10.4 mV | from the offset the testbench applies |
 
