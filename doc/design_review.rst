@@ -379,4 +379,4 @@ round, on real electrodes (findings 19, 20, 22, 23 and 24 of the plan's review).
        feedback-capacitor fault the capacitor ratio of the held-node deck (row ``model_ratio``), so the
        faults check no longer reruns the servo or the model testbench. The blanking itself made every
        channel transient slower, and the whole CI is estimated at about 105 minutes, still over its aim.
-     - ``doc/ci_times.md``, from the CI run of d685295, stopped during its servo runs.
+     - ``doc/ci_times.md``, from the CI run of d685295, whose spec check took 5620 s.

@@ -67,8 +67,9 @@ code zero except the servo's own rows.
 
 The figures come from the CI run of commit d685295 (`.ci/run` on a clean clone, `signoff run
 signoff/pemca.toml`), whose design and testbenches this tree has, except the servo, settling, blanking and
-DAC rows, which come from `signoff sim signoff/pemca.toml BENCH` on the same tree. That CI run was
-stopped during its servo runs, and those that it finished read the same figures to the last digit. The supply current is judged at tt alone. The servo rows run with two electrode models on each
+DAC rows, which come from `signoff sim signoff/pemca.toml BENCH` on the same tree and which that CI run
+repeated to the last digit. Its spec check failed exactly the rows of `signoff/pending`; it was stopped in
+its faults check. The supply current is judged at tt alone. The servo rows run with two electrode models on each
 input, 10 kohm and 51 kohm in parallel with 47 nF (the general test circuit of IEC 60601-2-27, as cited).
 
 Rf and Rb are opened at their low-impedance ends for 6.1 to 6.8 us after each clock edge (`pemca_blank`),

@@ -17,7 +17,7 @@ environment of PATH and PDK_ROOT and an empty home.
 | `signoff run signoff/pemca_core.toml`, whole (CI run) | c76f428 | 6 |
 | `.ci/run`, whole | c76f428 | 1950 |
 | unit tests, with the first set-up of their environment (CI run) | d685295 | 84 |
-| `signoff run signoff/pemca.toml`, spec check up to its stop, 11 of 20 servo runs and no settle run done (CI run) | d685295 | about 4500 |
+| `signoff run signoff/pemca.toml`, spec check, with by-hand runs beside it for about 15 minutes (CI run) | d685295 | 5620 |
 
 In the spec check of e86b2d7 the runs took, summed over corners and samples with eight runs at a time:
 offset 2400 s (50 runs), startup 2218 s (5 runs of 80 ms, the longest 696 s), model 1753 s (5 runs, each
@@ -30,15 +30,13 @@ c76f428, over the 30 minutes that CI aims at; its spec check took 1104 s, agains
 cf1f9eb with Sparse and 30 ms servo runs, and its faults check 763 s, against 1648 s.
 
 The blanking pulse added a second event to every half period of the clock, and each channel transient
-now takes about 1.7 to 3 times as long (design notes, "Simulation time of the blanking"). The CI run of
-d685295 (`.ci/run` on a clean clone, no other simulation beside it) was stopped in its spec check after
-about 75 minutes, during the servo runs. Its finished runs took, summed with eight runs at a time: offset
-9898 s (50 runs, the longest 258 s), startup 9042 s (5 runs of 80 ms, the longest 2275 s), model 5727 s
-(5 runs, the longest 1217 s), tone 3073 s, loop_mm 1940 s, loop 482 s, noise 308 s and the dead-time runs
-79 s. With the 20 servo runs at about 700 s each and the 5 settle runs at about 540 s each, as the by-hand
-`signoff sim` runs of the same tree took, the spec check sums to about 48,000 s, about 100 minutes on eight
-cores, and the whole of `.ci/run` to about 105 minutes, far over the 30 minutes aimed at. The faults check
-no longer reruns the servo or the model testbench; its five short runs a fault (held-node deck, DAC,
-blanking and dead-time testbenches) take a few minutes. An earlier CI run of 9a91933, with by-hand
-simulations beside it, saw three start-up runs stopped at signoff's default limit of 30 minutes, so the
-start-up testbench now has 60.
+now takes about 1.7 to 3 times as long (design notes, "Simulation time of the blanking"). In the CI run of
+d685295 (`.ci/run` on a clean clone) the spec check took 5620 s and failed exactly the rows of
+`signoff/pending`; the run was stopped in its faults check, which still reran the model testbench for the
+feedback-capacitor fault then. Its runs took, summed with eight runs at a time: offset 9898 s (50 runs, the
+longest 258 s), startup 9042 s (5 runs of 80 ms, the longest 2275 s), model 5727 s (5 runs, the longest
+1217 s), tone 3073 s, loop_mm 1940 s, loop 482 s, noise 308 s and the dead-time runs 79 s, besides the servo
+and settle runs. The faults check now reruns only short testbenches (held-node deck, DAC, blanking and dead
+time, a few minutes), so the whole of `.ci/run` is estimated at about 100 minutes on eight cores, far over the
+30 minutes aimed at. An earlier CI run of 9a91933, with by-hand simulations beside it, saw three start-up
+runs stopped at signoff's default limit of 30 minutes, so the start-up testbench now has 60.
