@@ -68,24 +68,9 @@ def period_means(time, values, start, stop, chop_hz=CHOP_HZ):
     if samples < 4 * periods:
         raise MeasureError(f"{samples} samples in {periods} chopper periods, too few to average them")
 
-    # running trapezoidal integral, read at each bound
-    integral_at = []
-    total = 0.0
-    index = 1
-    for bound in bounds:
-        while index < len(time) and time[index] <= bound:
-            total += 0.5 * (values[index] + values[index - 1]) * (time[index] - time[index - 1])
-            index += 1
-        if index >= len(time) and bound > time[-1] + 1e-12:
-            raise MeasureError("fit window runs past the record")
-        if time[index - 1] < bound and index < len(time):
-            span = time[index] - time[index - 1]
-            fraction = (bound - time[index - 1]) / span
-            partial = values[index - 1] + fraction * (values[index] - values[index - 1])
-            integral_at.append(total + 0.5 * (values[index - 1] + partial) * (bound - time[index - 1]))
-        else:
-            integral_at.append(total)
-    means = [(integral_at[k + 1] - integral_at[k]) * chop_hz for k in range(periods)]
+    if bounds[-1] > time[-1] + 1e-12:
+        raise MeasureError("fit window runs past the record")
+    means = [window_mean(time, values, low, high) for low, high in zip(bounds, bounds[1:])]
     return means, bounds
 
 
