@@ -60,7 +60,7 @@ wrdata startup_op.txt vicm_op
 alter rholdp resistance = 1e30
 alter rholdn resistance = 1e30
 save v(xdut.gp) v(xdut.gn) v(xdut.sp) v(xdut.sn)
-tran 2u 80m 0 5u
+tran 2u 70m 0 5u
 let vicm = (v(xdut.gp) + v(xdut.gn))/2
 let vd = v(xdut.sp) - v(xdut.sn)
 let vdcm = (v(xdut.sp) + v(xdut.sn))/2

@@ -7,7 +7,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from wrdata import MeasureError, main_guard, read_table, report, report_integrator, run_dir, window_mean  # noqa: E402
 
-RUN_END_S = 80e-3
+RUN_END_S = 70e-3
 JUDGED_FROM_S = 50e-3
 CHOPPER_PERIOD_S = 200e-6
 DRIFT_SPAN_S = 10e-3

@@ -79,8 +79,9 @@ round, on real electrodes (findings 19, 20, 22, 23 and 24 of the plan's review).
    * - 7
      - Start-up runs of 150 ms at five corners would take most of CI's time.
      - medium
-     - Start-up runs 80 ms, every deck sets its step limit, and the first whole CI run records each
-       testbench's CPU time.
+     - Start-up runs 70 ms (the common mode then moves 0.37 to 0.76 mV in its last 10 ms, read from the
+       80 ms records of the spec check of d685295), every deck sets its step limit, and the first whole
+       CI run records each testbench's CPU time.
      - ``doc/ci_times.md``, from the first whole CI run.
    * - 8
      - The budget understated the filter's loss at 100 Hz (1.3 to 2.2 % with 2 Mohm sections and the OTA's

@@ -14,7 +14,7 @@ VICM_OP = 0.71
 STEP_S = 10e-6
 
 
-def write_record(folder, shape, stop=80e-3, vicm_op=VICM_OP):
+def write_record(folder, shape, stop=70e-3, vicm_op=VICM_OP):
     """Write startup.txt with vicm = vicm_op + shape(t) and startup_op.txt with vicm_op."""
     count = int(round(stop / STEP_S))
     with open(os.path.join(folder, "startup.txt"), "w") as handle:
@@ -31,11 +31,11 @@ def run(folder):
 
 
 def test_settled_exponential(tmp_path):
-    # 50 mV decaying with 20 ms is 4.104 mV at 50 ms and moves 0.59 mV in the last 10 ms
-    write_record(tmp_path, lambda time: 50e-3 * math.exp(-time / 20e-3))
+    # 50 mV decaying with 15 ms is 1.784 mV at 50 ms and moves 0.45 mV in the last 10 ms
+    write_record(tmp_path, lambda time: 50e-3 * math.exp(-time / 15e-3))
     status, figures, _ = run(tmp_path)
     assert status == 0
-    assert figures["vicm_err_mv"] == pytest.approx(50 * math.exp(-2.5), rel=1e-4)
+    assert figures["vicm_err_mv"] == pytest.approx(50 * math.exp(-50 / 15), rel=1e-4)
 
 
 @pytest.mark.parametrize("offset", [3e-3, -3e-3])
@@ -47,7 +47,7 @@ def test_offset_that_stays(tmp_path, offset):
 
 
 def test_late_step(tmp_path):
-    write_record(tmp_path, lambda time: -0.9e-3 if time >= 72e-3 else 0.0)
+    write_record(tmp_path, lambda time: -0.9e-3 if time >= 62e-3 else 0.0)
     status, figures, _ = run(tmp_path)
     assert status == 0
     assert figures["vicm_err_mv"] == pytest.approx(0.9, rel=1e-6)
@@ -84,13 +84,13 @@ def test_drift_gives_no_value(tmp_path, slope):
 
 
 def test_slow_drift_is_accepted(tmp_path):
-    write_record(tmp_path, lambda time: 0.05 * (time - 80e-3))
+    write_record(tmp_path, lambda time: 0.05 * (time - 70e-3))
     status, figures, _ = run(tmp_path)
     assert status == 0
-    assert figures["vicm_err_mv"] == pytest.approx(1.5, rel=1e-4)
+    assert figures["vicm_err_mv"] == pytest.approx(1.0, rel=1e-4)
 
 
-@pytest.mark.parametrize("stop, words", [(70e-3, "the run is 80 ms"), (40e-3, "before 50 ms")])
+@pytest.mark.parametrize("stop, words", [(60e-3, "the run is 70 ms"), (40e-3, "before 50 ms")])
 def test_short_record_fails(tmp_path, stop, words):
     write_record(tmp_path, lambda time: 0.0, stop=stop)
     status, figures, message = run(tmp_path)

@@ -97,5 +97,5 @@ at 0.5 Hz, so the extension is not used there. A white density returns
 
 `benches/startup_post.py` reads `startup.txt` and `startup_op.txt` from the start-up bench and prints
 `vicm_err_mv`, the largest distance of the OTA input common mode from its operating point from 50 ms to the
-end. It gives no value if the record ends before 80 ms, or if the mean over the last chopper period differs
+end. It gives no value if the record ends before 70 ms, or if the mean over the last chopper period differs
 by more than 1 mV from the mean over the period that ends 10 ms earlier.
