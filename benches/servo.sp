@@ -3,8 +3,11 @@ PEMCA servo bench: a tone on an electrode offset, and the same run at code zero 
 .include ../blocks/pemca_channel.spice
 
 * KLU, which ran a channel transient faster than Sparse by hand (design notes, "Solver"); it breaks
-* .noise, which this testbench does not run
-.options klu
+* .noise, which this testbench does not run. Gear integration: with +/-300 mV at the pins the
+* trapezoidal rule rang on the chopper edges and moved the chopped output for whole clock periods
+* (design notes, "Integration method"). trtol=14 keeps Gear's time steps near the trapezoidal rule's;
+* Gear's default gave the same gain within 0.002 dB in the tone testbench at tt.
+.options klu method=gear trtol=14
 
 * tone in mVpp, differential electrode offset in mV, FAST release and run length in ms
 * electrode 0 is 10 kohm, electrode 1 is 51 kohm in parallel with 47 nF (IEC 60601-2-27, general test circuit)

@@ -9,7 +9,8 @@ channel, row 15 from the review of the plan's drawn core, row 16 from the channe
 mismatch, rows 17 to 19 from the second review round of the plan's model, rows 20 to 22 from the
 datasheet's runs and the noise stretch attempts, row 23 from a CI run, rows 24 to 28 from the third review
 round of the plan's servo loop, rows 29 to 33 from the servo's runs, and rows 34 to 38 from the fourth review
-round, on real electrodes (findings 19, 20, 22, 23 and 24 of the plan's review).
+round, on real electrodes (findings 19, 20, 22, 23 and 24 of the plan's review), and rows 39 to 41 from the
+servo runs at ss_cold that followed it.
 
 .. list-table::
    :header-rows: 1
@@ -381,3 +382,31 @@ round, on real electrodes (findings 19, 20, 22, 23 and 24 of the plan's review).
        faults check no longer reruns the servo or the model testbench. The blanking itself made every
        channel transient slower, and the whole CI is estimated at about 105 minutes, still over its aim.
      - ``doc/ci_times.md``, from the CI run of d685295, whose spec check took 5620 s.
+   * - 39
+     - With +/-300 mV at the pins and 10 kohm electrodes at ss_cold, the chopped output jumped by about
+       150 mV for whole clock periods, so the servo rows missed there, and the settle testbench jumped the
+       same way. The jumps came from ngspice's trapezoidal rule ringing on the edge steps: a tighter
+       tolerance, Gear's method and a damped trapezoidal rule each removed them.
+     - high
+     - The tone, offset, start-up, servo and settle testbenches integrate with ``method=gear trtol=14``,
+       at about the trapezoidal rule's cost; the tone's gain at ss_cold moved by 0.001 dB.
+     - Servo and settle testbenches at every corner (``signoff sim``), the tone and model testbenches at
+       ss_cold (design notes, "Jumps at ss_cold" and "Integration method").
+   * - 40
+     - The blanking cell's AOI gate and the switch of each ramp's sink left nodes that nothing drove
+       between edges; in ngspice they rose to 23 V and 10.6 V.
+     - medium
+     - A multiplexer of two transmission gates passes the squared ramp of the current phase, and each sink
+       runs all the time under its precharge device. The window is now 7.78 to 8.35 us and the cell takes
+       13 % fewer iterations.
+     - Blanking testbench at every corner (rows ``blank_window_rise`` and ``blank_window_fall``), the
+       planted fault ``blank_ramp_swapped`` rewritten for the multiplexer.
+   * - 41
+     - The model's gain at ss_cold is 0.2995 dB below the transistors', 0.0005 dB inside ``model_gain``.
+       The model loses 0.35 dB to the OTA's finite gain and bandwidth, the electrodes and the filter; the
+       transistors lose less to the same causes.
+     - medium
+     - None yet: the effect that the model misses is not found. The row holds, and any change of the
+       channel or its testbenches at ss_cold is checked against it.
+     - Model testbench at every corner (``signoff sim`` at ss_cold and ss_hot for this change; the CI run
+       at every corner).

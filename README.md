@@ -12,7 +12,7 @@ cross-coupled NAND gates whose dead time is set by long-channel delay chains, si
  INN -10k-+-[ in ]- CN -Cin- GN -+-[ota -in  +out]- OP -+-[out ]-[   ]- OUTN
                  Cfb || Rf from ON to GP and OP to GN;  Rb from GP and GN to VCM
  CLK --[clkgen]-- P1 P1B P2 P2B --> both choppers
- CLK --[blank]-- BLK BLKB --> opens Rf at ON, OP and Rb at VCM for 6 us after each edge
+ CLK --[blank]-- BLK BLKB --> opens Rf at ON, OP and Rb at VCM for 8 us after each edge
  IBIAS, VCM --[bias]--> VBP VBPC VBNC VBN (OTA), VPR (pseudo-resistors)
 ```
 
@@ -40,7 +40,7 @@ code zero except the servo's own rows.
 | model against transistors (dB) | 0.3 or less | 0.126 | 0.285 | 0.207 | 0.013 | 0.089 | model | model and extracted core |
 | input noise, 0.5 to 150 Hz (nV/rtHz) | 40 or less | 33.2 | 32.6 | 35.5 | 32.0 | 35.7 | noise | extracted core |
 | of it, the servo integrator at baseband (nV/rtHz) |  | 8.1 | 6.6 | 7.9 | 8.5 | 10.9 | noise | extracted core |
-| residual offset, worst of 10 samples (uV) | 20 or less | 4.62 | 4.46 | 4.81 | 4.54 | 4.98 | offset | extracted core |
+| residual offset, worst of 10 samples (uV) | 20 or less | 4.62 | 6.96 | 4.81 | 4.54 | 4.98 | offset | extracted core |
 | dead time, phase 1 to 2 (ns) | 3 to 12 | 6.79 | 9.64 | 10.63 | 4.57 | 5.23 | deadtime | extracted core |
 | dead time, phase 2 to 1 (ns) | 3 to 12 | 6.80 | 9.65 | 10.65 | 4.57 | 5.24 | deadtime | extracted core |
 | differential phase margin (deg) | 60 or more | 137.7 | 141.5 | 139.4 | 137.2 | 135.9 | loop | extracted core |
@@ -48,45 +48,53 @@ code zero except the servo's own rows.
 | common-mode phase margin (deg) | 60 or more | 75.6 | 77.6 | 77.6 | 74.0 | 77.0 | loop | extracted core |
 | input common-mode error after start-up (mV) | 10 or less | 4.49 | 3.74 | 3.69 | 4.81 | 3.17 | startup | extracted core |
 | supply current (uA) | 120 or less, tt | 93.8 | 94.5 | 94.7 | 92.9 | 93.2 | tone | extracted core |
-| gain on +300 / -300 mV, 10 kohm (dB) | 39.5 to 40.5 | 39.94 / 39.65 | 43.13 / 43.88 | 39.90 / 40.05 | 39.78 / 39.77 | 39.74 / 39.70 | servo | extracted core |
-| output DC after FAST at the input, 10 kohm (uV) | 20 or less | 17.8 / 2.5 | 4.9 / 128.5 | 24.0 / 9.1 | 5.1 / 3.2 | 3.9 / 0.6 | servo | extracted core |
-| input common-mode shift, 10 kohm (mV) | 10 or less | 1.03 / 1.05 | no value / no value | 0.62 / 0.75 | 1.26 / 1.25 | 1.33 / 1.33 | servo | extracted core |
-| electrode current at +300 / -300 mV, 10 kohm (nA) |  | 126.2 / 126.2 | 143.1 / 143.1 | 143.1 / 143.2 | 110.4 / 110.4 | 110.4 / 110.4 | servo | extracted core |
-| lower OTA output, minimum, 10 kohm (mV) |  | 335 / 334 | 338 / 339 | 256 / 258 | 331 / 331 | 417 / 417 | servo | extracted core |
-| gain on +300 / -300 mV, 51 kohm with 47 nF (dB) | 39.5 to 40.5 | 39.70 / 39.66 | 39.64 / 39.57 | 39.64 / 39.64 | 39.60 / 39.58 | 39.60 / 39.58 | servo | extracted core |
-| output DC after FAST at the input, 51 kohm with 47 nF (uV) | 20 or less | 3.5 / 9.7 | 11.7 / 20.9 | 3.1 / 21.9 | 12.0 / 21.2 | 15.7 / 22.9 | servo | extracted core |
-| input common-mode shift, 51 kohm with 47 nF (mV) | 10 or less | 2.85 / 2.94 | 1.67 / 1.87 | 2.01 / 2.20 | 1.97 / 2.02 | 1.78 / 1.85 | servo | extracted core |
-| electrode current at +300 / -300 mV, 51 kohm with 47 nF (nA) |  | 120.9 / 121.0 | 136.5 / 136.5 | 136.9 / 136.5 | 106.3 / 106.4 | 106.5 / 106.3 | servo | extracted core |
-| lower OTA output, minimum, 51 kohm with 47 nF (mV) |  | 128 / 127 | 132 / 132 | 160 / 161 | 114 / 114 | 147 / 147 | servo | extracted core |
-| settling after a 300 mV step, FAST high (ms) | 5 or less | no value | no value | no value | 4.6 | 5.6 | settle | extracted core |
+| gain on +300 / -300 mV, 10 kohm (dB) | 39.5 to 40.5 | 39.85 / 39.82 | 39.87 / 39.79 | 39.78 / 39.77 | 39.80 / 39.78 | 39.74 / 39.71 | servo | extracted core |
+| output DC after FAST at the input, 10 kohm (uV) | 20 or less | 3.3 / 0.1 | 6.9 / 0.9 | 1.5 / 3.1 | 2.3 / 0.4 | 1.7 / 0.6 | servo | extracted core |
+| input common-mode shift, 10 kohm (mV) | 10 or less | 1.02 / 1.06 | 0.72 / 0.74 | 0.65 / 0.76 | 1.29 / 1.27 | 1.39 / 1.38 | servo | extracted core |
+| electrode current at +300 / -300 mV, 10 kohm (nA) |  | 121.7 / 121.8 | 140.2 / 140.5 | 140.6 / 140.7 | 106.2 / 106.2 | 106.2 / 106.2 | servo | extracted core |
+| lower OTA output, minimum, 10 kohm (mV) |  | 332 / 330 | 338 / 338 | 256 / 255 | 329 / 329 | 425 / 426 | servo | extracted core |
+| gain on +300 / -300 mV, 51 kohm with 47 nF (dB) | 39.5 to 40.5 | 39.71 / 39.63 | 39.70 / 39.69 | 39.66 / 39.62 | 39.71 / 39.71 | 39.62 / 39.62 | servo | extracted core |
+| output DC after FAST at the input, 51 kohm with 47 nF (uV) | 20 or less | 12.8 / 19.1 | 17.7 / 21.4 | 9.5 / 19.3 | 16.4 / 22.2 | 17.8 / 23.1 | servo | extracted core |
+| input common-mode shift, 51 kohm with 47 nF (mV) | 10 or less | 2.26 / 2.34 | 1.85 / 1.91 | 1.77 / 2.13 | 2.18 / 2.27 | 2.45 / 2.43 | servo | extracted core |
+| electrode current at +300 / -300 mV, 51 kohm with 47 nF (nA) |  | 119.5 / 119.9 | 135.3 / 135.6 | 135.0 / 135.2 | 104.7 / 104.7 | 104.9 / 104.7 | servo | extracted core |
+| lower OTA output, minimum, 51 kohm with 47 nF (mV) |  | 128 / 128 | 132 / 132 | 161 / 162 | 114 / 114 | 148 / 149 | servo | extracted core |
+| settling after a 300 mV step, FAST high (ms) | 5 or less | 4.4 | 4.4 | 4.0 | 4.8 | 5.6 | settle | extracted core |
 | fine loop phase margin, FAST low / high (deg) | 60 or more | 90.0 / 82.6 | 90.0 / 84.0 | 90.0 / 81.6 | 90.0 / 84.2 | 90.0 / 83.3 | model | model, block figures of the schematic |
 | fine loop high-pass corner (Hz) | 0.5 or less | 0.260 | 0.200 | 0.232 | 0.290 | 0.381 | model | model, block figures of the schematic |
-| blanking window, rising / falling edge (us) | 4 to 10 | 6.41 / 6.39 | 6.74 / 6.77 | 6.41 / 6.41 | 6.19 / 6.19 | 6.13 / 6.18 | blank | extracted core |
-| blanking lead on the entering phase, rising / falling (ns) | 1 or more | 6.9 / 6.6 | 9.1 / 9.2 | 9.8 / 10.3 | 4.6 / 4.3 | 5.1 / 5.2 | blank | extracted core |
+| blanking window, rising / falling edge (us) | 4 to 10 | 8.13 / 8.13 | 8.34 / 8.35 | 8.35 / 8.36 | 7.78 / 7.77 | 8.06 / 8.06 | blank | extracted core |
+| blanking lead on the entering phase, rising / falling (ns) | 1 or more | 6.6 / 6.5 | 9.4 / 9.5 | 10.3 / 10.3 | 4.7 / 4.5 | 5.1 / 5.4 | blank | extracted core |
 | one DAC step, signed (mV) | 10.0 to 10.8 | 10.396 | 10.396 | 10.396 | 10.396 | 10.396 | dac | extracted core |
 
 The figures come from the CI run of commit d685295 (`.ci/run` on a clean clone, `signoff run
-signoff/pemca.toml`), whose design and testbenches this tree has, except the servo, settling, blanking and
-DAC rows, which come from `signoff sim signoff/pemca.toml BENCH` on the same tree and which that CI run
-repeated to the last digit. Its spec check failed exactly the rows of `signoff/pending`; it was stopped in
-its faults check. The supply current is judged at tt alone. The servo rows run with two electrode models on each
-input, 10 kohm and 51 kohm in parallel with 47 nF (the general test circuit of IEC 60601-2-27, as cited).
+signoff/pemca.toml`), except the servo, settling, blanking and DAC rows and the gain and model rows, which
+come from `signoff sim signoff/pemca.toml BENCH` on the tree of this commit. Since d685295 the blanking
+cell was rebuilt (a multiplexer instead of an AOI gate, the ramp's sink always on; windows 7.8 to 8.4 us
+instead of 6.1 to 6.8 us), and the tone, offset, start-up, servo and settle testbenches integrate with
+Gear's method instead of the trapezoidal rule; the noise, offset, dead-time, loop, start-up and supply rows
+were not rerun on this tree before its CI run. The supply current is judged at tt alone (93.95 uA at tt
+with the rebuilt cell, `signoff sim` of the tone testbench with the trapezoidal rule). The servo rows run
+with two electrode models on each input, 10 kohm and 51 kohm in parallel with 47 nF (the general test
+circuit of IEC 60601-2-27, as cited).
 
-Rf and Rb are opened at their low-impedance ends for 6.1 to 6.8 us after each clock edge (`pemca_blank`),
-so the steps of the OTA outputs on every edge no longer pump the OTA inputs' common mode. The servo then
-holds the gain on +/-300 mV of electrode offset with both electrode models at every corner but ss_cold
-with 10 kohm, where the chopped output jumps for one clock period every 0.6 to 0.8 ms (43.1 and 43.9 dB),
-and the common mode moves by at most 2.9 mV against the same channel at code zero. The output's DC after
-FAST meets 20 uV in 14 of the 20 runs, misses by 1 to 4 uV in five and by 109 uV at ss_cold with 10 kohm at
--300 mV. The settling with FAST high gives no value at tt, ss_cold and ss_hot, where the output's DC still
-moves in the last 2 ms of the run. These rows stand open in `signoff/pending`, and
-`doc/design_notes.md` records the attempts. The planted DAC fault (`dac_sign_swapped`) now fails a short
-testbench of the DAC alone (`dac_step`, -10.40 mV under the fault), a slip in the blanking gate
+Rf and Rb are opened at their low-impedance ends for 7.8 to 8.4 us after each clock edge (`pemca_blank`),
+so the steps of the OTA outputs on every edge no longer pump the OTA inputs' common mode. The servo holds
+the gain on +/-300 mV of electrode offset with both electrode models at every corner (39.62 to 39.87 dB),
+and the common mode moves by at most 2.5 mV against the same channel at code zero. The output's DC after
+FAST meets 20 uV in 17 of the 20 runs and misses by 1.4 to 3.1 uV at -300 mV with the capacitive electrode
+at ss_cold, ff_cold and ff_hot; the settling with FAST high meets 5 ms at every corner but ff_hot
+(5.6 ms). These stand open in `signoff/pending`, and `doc/design_notes.md` records the attempts. With the
+trapezoidal rule, the +/-300 mV runs at ss_cold jumped for whole clock periods; a tighter tolerance, Gear's
+method and a damped trapezoidal rule each removed the jumps, so they were the integration's, not the
+channel's (design notes, "Jumps at ss_cold"). The model's error at ss_cold is 0.2995 dB, inside
+`model_gain` by 0.0005 dB. The planted DAC fault (`dac_sign_swapped`) fails a short
+testbench of the DAC alone (`dac_step`, -10.40 mV under the fault), a slip in the blanking multiplexer
 (`blank_ramp_swapped`) leaves the falling-edge window without a value, and the feedback-capacitor fault
 (`feedback_cap`) halves the model's capacitor ratio (`model_ratio`, 50.7), each seen with `signoff sim` in a
-patched copy at one corner; no whole faults check has run on these three yet. The stretch goal on noise (30 nV/rtHz) is missed at every corner, because the 95 DAC and fine
+patched copy at one corner. The stretch goal on noise (30 nV/rtHz) is missed at every corner, because the 95 DAC and fine
 units on each OTA input raise its noise factor, as the plan's budget of 33 nV/rtHz at ff_hot foresaw. The
-stretch goal on offset (5 uV) is met at every corner. The crossing and mismatch records in `doc/records/`
+stretch goal on offset (5 uV) was met at every corner in the CI run of d685295; on this tree the offset
+testbench at ss_cold (`signoff sim`, 10 samples) reads 6.96 uV, which meets the row and misses the stretch
+goal, and the other corners were not rerun before the CI run. The crossing and mismatch records in `doc/records/`
 (`make crossings`, `make mismatch-records`), the start-up cases (`make startup-cases`) and the datasheet's
 range records were made before the servo was added and have not been rerun with it.
 

@@ -18,6 +18,7 @@ environment of PATH and PDK_ROOT and an empty home.
 | `.ci/run`, whole | c76f428 | 1950 |
 | unit tests, with the first set-up of their environment (CI run) | d685295 | 84 |
 | `signoff run signoff/pemca.toml`, spec check, with by-hand runs beside it for about 15 minutes (CI run) | d685295 | 5620 |
+| `.ci/run`, whole, the CI run that landed the commit | 0b062c0 | 6642 |
 
 In the spec check of e86b2d7 the runs took, summed over corners and samples with eight runs at a time:
 offset 2400 s (50 runs), startup 2218 s (5 runs of 80 ms, the longest 696 s), model 1753 s (5 runs, each
@@ -40,3 +41,31 @@ and settle runs. The faults check now reruns only short testbenches (held-node d
 time, a few minutes), so the whole of `.ci/run` is estimated at about 100 minutes on eight cores, far over the
 30 minutes aimed at. An earlier CI run of 9a91933, with by-hand simulations beside it, saw three start-up
 runs stopped at signoff's default limit of 30 minutes, so the start-up testbench now has 60.
+
+### Three attempts on the time of a channel transient
+
+A 2 ms piece of the tone testbench at tt, run by hand (without the start-up file that `signoff` gives
+ngspice), one ngspice run pinned to one core each, counted by ngspice's `rusage` (Newton iterations,
+accepted and rejected time points), on the tree of 0b062c0:
+
+| Attempt | Change | Iterations | Accepted / rejected points |
+|---|---|---|---|
+| - | as built | 14310 | 2072 / 457 |
+| 1 | step limit 10 us instead of 2 us | 13824 | 1411 / 423 |
+| 1 | `trtol=20`, `chgtol=1e-13`, `xmu=0.3` to `0.45`, or `method=gear` alone | 12096 to 18899 | |
+| 2 | the blanking cell's ramps and gate replaced by constant levels (switches closed) | 8530 | 1865 / 309 |
+| 2 | ideal pulses on BLK and BLKB | 10601 | 2595 / 312 |
+| 2 | the bias and clock generator alone, the blanking testbench's shape | 8380 | 1891 / 347 |
+| 3 | blanking cell with the multiplexer and the sink always on (now built) | 12434 | 2035 / 396 |
+| 3 | as 3, `method=gear trtol=14` (now in the five channel testbenches) | 12570 | 2197 / 626 |
+
+The clock generator's edges set the count for the whole channel: its 20 edges in 2 ms take about 35 time
+points each within 0.1 us, at eight or more iterations a point, while the 1000 points that the 2 us step
+limit forces cost about one iteration each, so a longer step limit saves little. The drawn clock
+generator stays as drawn. The blanking cell cost about 40 % more iterations than a channel without it; the
+rebuilt cell takes 13 % fewer than the first. Only a looser `reltol` (2e-3: 9992 iterations) cut the count
+much further, and it was not taken, because the offset row reads microvolts. The 64-unit strings of the
+integrator's R_int load every iteration (a run with each replaced by one resistor took 20 % less time at
+the same count) but are the design's. The start-up testbench now runs 70 ms instead of 80: its common
+mode moves 0.37 to 0.76 mV in the last 10 ms of the 80 ms records of the d685295 tree, so its settled check
+holds. The whole CI therefore stays far above the 30 minutes aimed at.

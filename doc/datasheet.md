@@ -51,9 +51,11 @@ low.
 Every figure below is a simulation. "Extracted core" means that the drawn clock generator and both chopper
 quads are extracted from their layouts and the other four blocks are simulated from their schematics with
 estimated wire loads. "Model" means the real-number model of `doc/model.md`. Each figure comes from
-the CI run of commit d685295 (`signoff run signoff/pemca.toml` in `.ci/run` on a clean clone), whose
-design and testbenches this tree has, with the testbench named in the table, and the servo rows also from
-`signoff sim signoff/pemca.toml servo` on the same tree. The offset gives the worst of
+the CI run of commit d685295 (`signoff run signoff/pemca.toml` in `.ci/run` on a clean clone), with the
+testbench named in the table, except the servo, settling, blanking, gain and model rows, which come from
+`signoff sim signoff/pemca.toml BENCH` on the tree of this version: since d685295 the blanking cell was
+rebuilt and the channel's transient testbenches integrate with Gear's method (`doc/design_notes.md`,
+"Integration method"), and the other rows were not rerun before this version's CI run. The offset gives the worst of
 ten fixed-seed mismatch samples. The noise is
 a .noise estimate with the clock held in phase 1, folded from 5 kHz and its odd harmonics up to the 15th
 into 0.5 to 150 Hz, because ngspice has no periodic noise analysis. `signoff run signoff/pemca.toml`
@@ -65,7 +67,7 @@ judges the same rows in CI.
 | model against transistors (dB) | 0.3 or less | 0.126 | 0.285 | 0.207 | 0.013 | 0.089 | model | model and extracted core |
 | input noise, 0.5 to 150 Hz (nV/rtHz) | 40 or less | 33.2 | 32.6 | 35.5 | 32.0 | 35.7 | noise | extracted core |
 | of it, the servo integrator at baseband (nV/rtHz) |  | 8.1 | 6.6 | 7.9 | 8.5 | 10.9 | noise | extracted core |
-| residual offset, worst of 10 samples (uV) | 20 or less | 4.62 | 4.46 | 4.81 | 4.54 | 4.98 | offset | extracted core |
+| residual offset, worst of 10 samples (uV) | 20 or less | 4.62 | 6.96 | 4.81 | 4.54 | 4.98 | offset | extracted core |
 | dead time, phase 1 to 2 (ns) | 3 to 12 | 6.79 | 9.64 | 10.63 | 4.57 | 5.23 | deadtime | extracted core |
 | dead time, phase 2 to 1 (ns) | 3 to 12 | 6.80 | 9.65 | 10.65 | 4.57 | 5.24 | deadtime | extracted core |
 | differential phase margin (deg) | 60 or more | 137.7 | 141.5 | 139.4 | 137.2 | 135.9 | loop | extracted core |
@@ -73,28 +75,29 @@ judges the same rows in CI.
 | common-mode phase margin (deg) | 60 or more | 75.6 | 77.6 | 77.6 | 74.0 | 77.0 | loop | extracted core |
 | input common-mode error after start-up (mV) | 10 or less | 4.49 | 3.74 | 3.69 | 4.81 | 3.17 | startup | extracted core |
 | supply current (uA) | 120 or less, tt | 93.8 | 94.5 | 94.7 | 92.9 | 93.2 | tone | extracted core |
-| gain on +300 / -300 mV, 10 kohm (dB) | 39.5 to 40.5 | 39.94 / 39.65 | 43.13 / 43.88 | 39.90 / 40.05 | 39.78 / 39.77 | 39.74 / 39.70 | servo | extracted core |
-| output DC after FAST at the input, 10 kohm (uV) | 20 or less | 17.8 / 2.5 | 4.9 / 128.5 | 24.0 / 9.1 | 5.1 / 3.2 | 3.9 / 0.6 | servo | extracted core |
-| input common-mode shift, 10 kohm (mV) | 10 or less | 1.03 / 1.05 | no value / no value | 0.62 / 0.75 | 1.26 / 1.25 | 1.33 / 1.33 | servo | extracted core |
-| electrode current at +300 / -300 mV, 10 kohm (nA) |  | 126.2 / 126.2 | 143.1 / 143.1 | 143.1 / 143.2 | 110.4 / 110.4 | 110.4 / 110.4 | servo | extracted core |
-| lower OTA output, minimum, 10 kohm (mV) |  | 335 / 334 | 338 / 339 | 256 / 258 | 331 / 331 | 417 / 417 | servo | extracted core |
-| gain on +300 / -300 mV, 51 kohm with 47 nF (dB) | 39.5 to 40.5 | 39.70 / 39.66 | 39.64 / 39.57 | 39.64 / 39.64 | 39.60 / 39.58 | 39.60 / 39.58 | servo | extracted core |
-| output DC after FAST at the input, 51 kohm with 47 nF (uV) | 20 or less | 3.5 / 9.7 | 11.7 / 20.9 | 3.1 / 21.9 | 12.0 / 21.2 | 15.7 / 22.9 | servo | extracted core |
-| input common-mode shift, 51 kohm with 47 nF (mV) | 10 or less | 2.85 / 2.94 | 1.67 / 1.87 | 2.01 / 2.20 | 1.97 / 2.02 | 1.78 / 1.85 | servo | extracted core |
-| electrode current at +300 / -300 mV, 51 kohm with 47 nF (nA) |  | 120.9 / 121.0 | 136.5 / 136.5 | 136.9 / 136.5 | 106.3 / 106.4 | 106.5 / 106.3 | servo | extracted core |
-| lower OTA output, minimum, 51 kohm with 47 nF (mV) |  | 128 / 127 | 132 / 132 | 160 / 161 | 114 / 114 | 147 / 147 | servo | extracted core |
-| settling after a 300 mV step, FAST high (ms) | 5 or less | no value | no value | no value | 4.6 | 5.6 | settle | extracted core |
+| gain on +300 / -300 mV, 10 kohm (dB) | 39.5 to 40.5 | 39.85 / 39.82 | 39.87 / 39.79 | 39.78 / 39.77 | 39.80 / 39.78 | 39.74 / 39.71 | servo | extracted core |
+| output DC after FAST at the input, 10 kohm (uV) | 20 or less | 3.3 / 0.1 | 6.9 / 0.9 | 1.5 / 3.1 | 2.3 / 0.4 | 1.7 / 0.6 | servo | extracted core |
+| input common-mode shift, 10 kohm (mV) | 10 or less | 1.02 / 1.06 | 0.72 / 0.74 | 0.65 / 0.76 | 1.29 / 1.27 | 1.39 / 1.38 | servo | extracted core |
+| electrode current at +300 / -300 mV, 10 kohm (nA) |  | 121.7 / 121.8 | 140.2 / 140.5 | 140.6 / 140.7 | 106.2 / 106.2 | 106.2 / 106.2 | servo | extracted core |
+| lower OTA output, minimum, 10 kohm (mV) |  | 332 / 330 | 338 / 338 | 256 / 255 | 329 / 329 | 425 / 426 | servo | extracted core |
+| gain on +300 / -300 mV, 51 kohm with 47 nF (dB) | 39.5 to 40.5 | 39.71 / 39.63 | 39.70 / 39.69 | 39.66 / 39.62 | 39.71 / 39.71 | 39.62 / 39.62 | servo | extracted core |
+| output DC after FAST at the input, 51 kohm with 47 nF (uV) | 20 or less | 12.8 / 19.1 | 17.7 / 21.4 | 9.5 / 19.3 | 16.4 / 22.2 | 17.8 / 23.1 | servo | extracted core |
+| input common-mode shift, 51 kohm with 47 nF (mV) | 10 or less | 2.26 / 2.34 | 1.85 / 1.91 | 1.77 / 2.13 | 2.18 / 2.27 | 2.45 / 2.43 | servo | extracted core |
+| electrode current at +300 / -300 mV, 51 kohm with 47 nF (nA) |  | 119.5 / 119.9 | 135.3 / 135.6 | 135.0 / 135.2 | 104.7 / 104.7 | 104.9 / 104.7 | servo | extracted core |
+| lower OTA output, minimum, 51 kohm with 47 nF (mV) |  | 128 / 128 | 132 / 132 | 161 / 162 | 114 / 114 | 148 / 149 | servo | extracted core |
+| settling after a 300 mV step, FAST high (ms) | 5 or less | 4.4 | 4.4 | 4.0 | 4.8 | 5.6 | settle | extracted core |
 | fine loop phase margin, FAST low / high (deg) | 60 or more | 90.0 / 82.6 | 90.0 / 84.0 | 90.0 / 81.6 | 90.0 / 84.2 | 90.0 / 83.3 | model | model, block figures of the schematic |
 | fine loop high-pass corner (Hz) | 0.5 or less | 0.260 | 0.200 | 0.232 | 0.290 | 0.381 | model | model, block figures of the schematic |
-| blanking window, rising / falling edge (us) | 4 to 10 | 6.41 / 6.39 | 6.74 / 6.77 | 6.41 / 6.41 | 6.19 / 6.19 | 6.13 / 6.18 | blank | extracted core |
-| blanking lead on the entering phase, rising / falling (ns) | 1 or more | 6.9 / 6.6 | 9.1 / 9.2 | 9.8 / 10.3 | 4.6 / 4.3 | 5.1 / 5.2 | blank | extracted core |
+| blanking window, rising / falling edge (us) | 4 to 10 | 8.13 / 8.13 | 8.34 / 8.35 | 8.35 / 8.36 | 7.78 / 7.77 | 8.06 / 8.06 | blank | extracted core |
+| blanking lead on the entering phase, rising / falling (ns) | 1 or more | 6.6 / 6.5 | 9.4 / 9.5 | 10.3 / 10.3 | 4.7 / 4.5 | 5.1 / 5.4 | blank | extracted core |
 | one DAC step, signed (mV) | 10.0 to 10.8 | 10.396 | 10.396 | 10.396 | 10.396 | 10.396 | dac | extracted core |
 
 The model testbench runs the transistor tone, noise, offset and dead-time testbenches itself at each corner
 (the same decks as the tone, noise, offset and deadtime testbenches, with nominal devices for its offset),
 so those rows name it. The loop testbench runs with electrodes of 10 kohm, 1 mohm and 1 Gohm at each
 corner. The
-stretch goal on offset (5 uV or less) is met at every corner, and the one on noise (30 nV/rtHz or less) is
+stretch goal on offset (5 uV or less) is missed at ss_cold (6.96 uV, `signoff sim` on this version, met at
+the other corners in the CI run of d685295), and the one on noise (30 nV/rtHz or less) is
 missed at every corner.
 
 ## Model
@@ -213,7 +216,7 @@ the general test circuit of IEC 60601-2-27 (electrocardiographic monitoring equi
 chopper edge the electrodes move Cin Ve onto the OTA inputs and the DAC moves its own charge against it.
 The two arrive at different times, so the OTA outputs step on every edge, by 0.3 to 0.5 V with 10 kohm and
 to within 0.11 to 0.16 V of VSS with the capacitive electrode (the lower OTA output's minimum below), and
-settle within 3 to 5 us. `pemca_blank` opens Rf and Rb for 6.1 to 6.8 us after each edge, so the steps move no
+settle within 3 to 5 us. `pemca_blank` opens Rf and Rb for 7.8 to 8.4 us after each edge, so the steps move no
 charge through them (`doc/servo.md`).
 
 The input is a switched capacitance, 1/(2 f Cin) or about 2.4 Mohm differential at tt, and the electrodes
@@ -229,35 +232,36 @@ sqrt(40^2 - 35.7^2) = 18 nV/rtHz at the input at ff_hot, so the full code tolera
 VCM noise from 0.5 to 150 Hz; the bench's VCM (0.7 V through 10 kohm and 100 nF) is far quieter.
 
 The rows of the servo, over the corners, are simulations of the channel with the extracted core,
-from `signoff sim signoff/pemca.toml servo` and the CI run of commit d685295 on the same tree, except the
-margins and the corner, which come from the block figures that the model testbench measures from the
+from `signoff sim signoff/pemca.toml servo settle` and `signoff sim signoff/pemca.toml blank` on the tree of
+this change (Gear integration, the rebuilt blanking cell), except the margins and the corner, which come from the block figures that the model testbench measures from the
 schematic of the servo blocks. The lower OTA output's minimum is taken over the window, so it includes the
 step on every edge, and the electrode current is the mean over whole chopper periods.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Testbench | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| gain on +300 / -300 mV, 10 kohm (dB) | 39.5 to 40.5 | 39.94 / 39.65 | 43.13 / 43.88 | 39.90 / 40.05 | 39.78 / 39.77 | 39.74 / 39.70 | servo | extracted core |
-| output DC after FAST at the input, 10 kohm (uV) | 20 or less | 17.8 / 2.5 | 4.9 / 128.5 | 24.0 / 9.1 | 5.1 / 3.2 | 3.9 / 0.6 | servo | extracted core |
-| input common-mode shift, 10 kohm (mV) | 10 or less | 1.03 / 1.05 | no value / no value | 0.62 / 0.75 | 1.26 / 1.25 | 1.33 / 1.33 | servo | extracted core |
-| electrode current at +300 / -300 mV, 10 kohm (nA) |  | 126.2 / 126.2 | 143.1 / 143.1 | 143.1 / 143.2 | 110.4 / 110.4 | 110.4 / 110.4 | servo | extracted core |
-| lower OTA output, minimum, 10 kohm (mV) |  | 335 / 334 | 338 / 339 | 256 / 258 | 331 / 331 | 417 / 417 | servo | extracted core |
-| gain on +300 / -300 mV, 51 kohm with 47 nF (dB) | 39.5 to 40.5 | 39.70 / 39.66 | 39.64 / 39.57 | 39.64 / 39.64 | 39.60 / 39.58 | 39.60 / 39.58 | servo | extracted core |
-| output DC after FAST at the input, 51 kohm with 47 nF (uV) | 20 or less | 3.5 / 9.7 | 11.7 / 20.9 | 3.1 / 21.9 | 12.0 / 21.2 | 15.7 / 22.9 | servo | extracted core |
-| input common-mode shift, 51 kohm with 47 nF (mV) | 10 or less | 2.85 / 2.94 | 1.67 / 1.87 | 2.01 / 2.20 | 1.97 / 2.02 | 1.78 / 1.85 | servo | extracted core |
-| electrode current at +300 / -300 mV, 51 kohm with 47 nF (nA) |  | 120.9 / 121.0 | 136.5 / 136.5 | 136.9 / 136.5 | 106.3 / 106.4 | 106.5 / 106.3 | servo | extracted core |
-| lower OTA output, minimum, 51 kohm with 47 nF (mV) |  | 128 / 127 | 132 / 132 | 160 / 161 | 114 / 114 | 147 / 147 | servo | extracted core |
-| settling after a 300 mV step, FAST high (ms) | 5 or less | no value | no value | no value | 4.6 | 5.6 | settle | extracted core |
+| gain on +300 / -300 mV, 10 kohm (dB) | 39.5 to 40.5 | 39.85 / 39.82 | 39.87 / 39.79 | 39.78 / 39.77 | 39.80 / 39.78 | 39.74 / 39.71 | servo | extracted core |
+| output DC after FAST at the input, 10 kohm (uV) | 20 or less | 3.3 / 0.1 | 6.9 / 0.9 | 1.5 / 3.1 | 2.3 / 0.4 | 1.7 / 0.6 | servo | extracted core |
+| input common-mode shift, 10 kohm (mV) | 10 or less | 1.02 / 1.06 | 0.72 / 0.74 | 0.65 / 0.76 | 1.29 / 1.27 | 1.39 / 1.38 | servo | extracted core |
+| electrode current at +300 / -300 mV, 10 kohm (nA) |  | 121.7 / 121.8 | 140.2 / 140.5 | 140.6 / 140.7 | 106.2 / 106.2 | 106.2 / 106.2 | servo | extracted core |
+| lower OTA output, minimum, 10 kohm (mV) |  | 332 / 330 | 338 / 338 | 256 / 255 | 329 / 329 | 425 / 426 | servo | extracted core |
+| gain on +300 / -300 mV, 51 kohm with 47 nF (dB) | 39.5 to 40.5 | 39.71 / 39.63 | 39.70 / 39.69 | 39.66 / 39.62 | 39.71 / 39.71 | 39.62 / 39.62 | servo | extracted core |
+| output DC after FAST at the input, 51 kohm with 47 nF (uV) | 20 or less | 12.8 / 19.1 | 17.7 / 21.4 | 9.5 / 19.3 | 16.4 / 22.2 | 17.8 / 23.1 | servo | extracted core |
+| input common-mode shift, 51 kohm with 47 nF (mV) | 10 or less | 2.26 / 2.34 | 1.85 / 1.91 | 1.77 / 2.13 | 2.18 / 2.27 | 2.45 / 2.43 | servo | extracted core |
+| electrode current at +300 / -300 mV, 51 kohm with 47 nF (nA) |  | 119.5 / 119.9 | 135.3 / 135.6 | 135.0 / 135.2 | 104.7 / 104.7 | 104.9 / 104.7 | servo | extracted core |
+| lower OTA output, minimum, 51 kohm with 47 nF (mV) |  | 128 / 128 | 132 / 132 | 161 / 162 | 114 / 114 | 148 / 149 | servo | extracted core |
+| settling after a 300 mV step, FAST high (ms) | 5 or less | 4.4 | 4.4 | 4.0 | 4.8 | 5.6 | settle | extracted core |
 | fine loop phase margin, FAST low / high (deg) | 60 or more | 90.0 / 82.6 | 90.0 / 84.0 | 90.0 / 81.6 | 90.0 / 84.2 | 90.0 / 83.3 | model | model, block figures of the schematic |
 | fine loop high-pass corner (Hz) | 0.5 or less | 0.260 | 0.200 | 0.232 | 0.290 | 0.381 | model | model, block figures of the schematic |
-| blanking window, rising / falling edge (us) | 4 to 10 | 6.41 / 6.39 | 6.74 / 6.77 | 6.41 / 6.41 | 6.19 / 6.19 | 6.13 / 6.18 | blank | extracted core |
-| blanking lead on the entering phase, rising / falling (ns) | 1 or more | 6.9 / 6.6 | 9.1 / 9.2 | 9.8 / 10.3 | 4.6 / 4.3 | 5.1 / 5.2 | blank | extracted core |
+| blanking window, rising / falling edge (us) | 4 to 10 | 8.13 / 8.13 | 8.34 / 8.35 | 8.35 / 8.36 | 7.78 / 7.77 | 8.06 / 8.06 | blank | extracted core |
+| blanking lead on the entering phase, rising / falling (ns) | 1 or more | 6.6 / 6.5 | 9.4 / 9.5 | 10.3 / 10.3 | 4.7 / 4.5 | 5.1 / 5.4 | blank | extracted core |
 | one DAC step, signed (mV) | 10.0 to 10.8 | 10.396 | 10.396 | 10.396 | 10.396 | 10.396 | dac | extracted core |
 
-The gain misses only at ss_cold with 10 kohm, where the chopped output jumps by about 150 mV for one clock
-period every 0.6 to 0.8 ms and the common mode moves too much for a shift to be given, and there the
-output's DC reaches 128.5 uV at -300 mV. Elsewhere the output's DC misses by 1 to 4 uV at -300 mV with the capacitive electrode at ss_cold, ss_hot, ff_cold and ff_hot and at
-+300 mV with 10 kohm at ss_hot. These rows and the settling with FAST high stand open in
-`signoff/pending`, and `doc/design_notes.md` records the attempts.
+The gain and the common-mode shift hold in all 20 runs. The output's DC misses by 1.4 to 3.1 uV at
+-300 mV with the capacitive electrode at ss_cold, ff_cold and ff_hot, and the settling with FAST high
+takes 5.6 ms at ff_hot; these stand open in `signoff/pending`, and `doc/design_notes.md` records the
+attempts. The servo and settle testbenches integrate with Gear's method: with the trapezoidal rule the
+chopped output of the +/-300 mV runs jumped for whole clock periods at ss_cold, which tighter tolerances
+showed to be the integration, not the channel (design notes, "Jumps at ss_cold").
 
 `make servo-records` runs the model's long records of the fine loop at tt and ss_cold into
 `doc/records/servo/`, with the parameters that the model testbench measures at the corner (model, from the
@@ -372,8 +376,9 @@ The drawn clock generator (381 um2) and chopper quad (202 um2), rendered from th
   lead, as cited, and the differential input impedance is about 2.4 Mohm at tt and 2.1 Mohm at ss_cold.
   Through the 620 kohm of the standards' input impedance test, that drops a 0.67 Hz signal by about 21 %
   at tt and 23 % at ss_cold against 20 %. Both need an input impedance boost, which is not built.
-- With FAST high the output's DC takes longer than 5 ms to settle after a 300 mV electrode step (see
-  "Results"), so hold FAST at least 7 ms.
+- With FAST high the output's DC settles within 1 mV in 4.0 to 4.8 ms after a 300 mV electrode step, but
+  in 5.6 ms at ff_hot (see "Results"), and with the capacitive electrode it keeps up to 23 uV at the
+  input after FAST is released at 7 ms, so hold FAST at least 7 ms.
 - A 10 mVpp signal swings each OTA output by 250 mV in the chopped domain, where the Rf strings conduct
   unevenly and the common-mode sense is linear over about 70 mV: at ss_cold 10 mVpp cost 3.2 dB in runs
   made before the blanking (see "Input range").

@@ -448,10 +448,16 @@ window.
 
 **Blanking window.** Each edge starts a ramp, a MIM plate of four units precharged to VDD and discharged by
 eight 2/20 um IBIAS diode fingers in series (about 120 nA), and the window lasts until the ramp crosses the
-next inverter's threshold. `signoff sim signoff/pemca.toml blank` gave 6.13 to 6.77 us over the corners,
-within 0.06 us between the two edges, and the switches open 4.3 to 10.3 ns before the entering phase
-crosses VDD/2. Rb and Rf conduct 93.6 % of the time at tt, so the model testbench divides both by that
-share, which it reads from the same deck. The supply current at tt read 93.84 uA in the tone testbench, against 93.8 uA before.
+next inverter's threshold. In the first cell a switch connected the sink to the plate at each edge and an
+AOI gate combined the clock and the squared ramps; `signoff sim signoff/pemca.toml blank` gave 6.13 to
+6.77 us over the corners, opening 4.3 to 10.3 ns before the entering phase. Both left nodes that nothing
+drove between edges (Jumps at ss_cold, below), so the sink now runs all the time, the precharge device
+overrides it, and a multiplexer of two transmission gates, switched by the clock, passes the squared ramp
+of the current phase. The same testbench then gave 7.78 to 8.35 us over the corners, within 0.01 us between
+the two edges, opening 4.5 to 10.3 ns before the entering phase crosses VDD/2: longer, because the sink's
+nodes no longer share the plate's charge at the edge. Rb and Rf conduct about 92 % of the time, and the
+model testbench divides both by that share, which it reads from the same deck. The supply current at tt
+read 93.95 uA in the tone testbench (trapezoidal rule), against 93.84 uA with the first cell.
 
 **What the open ends carry.** Node voltages of the servo testbench at tt (10 kohm, +300 mV, every node
 saved, run by hand) around the edges at 10.0 and 10.1 ms: the opening switch's channel charge, mostly the
@@ -487,12 +493,48 @@ slope is the tone's second harmonic, which leaks into the slope term over one to
 the DC term.
 
 **Jumps at ss_cold with 10 kohm electrodes.** The servo testbench at every corner and electrode
-(`signoff sim signoff/pemca.toml servo`, 20 runs) met the gain everywhere but at ss_cold with 10 kohm
-(43.13 and 43.88 dB at +300 and -300 mV). Half-period values of the OTA outputs there show the chopped
-output jumping to about 150 mV of the wrong sign for one clock period, every 0.6 to 0.8 ms from about
-13 ms on, and the input common mode stepping by 1 mV. The 51 kohm with 47 nF case at the same corner and
-the 10 kohm case at the other corners do not jump. Their cause was not found in this round, and the
-servo rows at ss_cold stay open.
+(`signoff sim signoff/pemca.toml servo`, 20 runs, tree of d685295) met the gain everywhere but at ss_cold
+with 10 kohm (43.13 and 43.88 dB at +300 and -300 mV). Half-period values of the OTA outputs there showed
+the chopped output jumping to about 150 mV of the wrong sign for one clock period, every 0.6 to 0.8 ms, and
+the input common mode stepping by 1 mV; the settle testbench at ss_cold jumped the same way, by 20 to
+40 mV in its chopper-period means, and at tt by a few mV. Three attempts on the +300 mV deck at ss_cold,
+17 ms each:
+
+| Attempt | Change | Run | Gain (dB) | Output DC (uV) | Jumps |
+|---|---|---|---|---|---|
+| 1 | five and six MIM units a ramp (windows about 8.5 and 10 us by the ratio of capacitance, not measured) | by hand | 41.46; 39.91 | 37.7; 11.7 | 18 to 71 mV, as before |
+| 2 | blanking gate rebuilt (below) | `signoff sim` | 36.29 (32.91 at -300 mV) | 81.0 (40.6) | as before |
+| 3 | `reltol=1e-4`; `method=gear`; `method=gear trtol=14`; `xmu=0.3`; `rshunt=1e13` | by hand | 39.82; 39.84; 39.87; 39.84; 32.34 | 3.7; 6.6; 7.9; 9.2; 45.7 | none in the first four; as before with the leak |
+| 3 | `method=gear trtol=14`, on the rebuilt gate | `signoff sim` | 39.87 (39.79 at -300 mV) | 6.9 (0.9) | none |
+
+Every node of one run, saved by hand, first pointed at the blanking gate: the series nodes of its AOI
+rose to 22 to 23 V in ngspice in the half periods that jumped, and in some that did not, because nothing
+drives them while both series devices are off, and the node between the sink and its switch spiked to
+10.6 V at one time point of an edge. The rebuilt gate has no such node, and the jumps stayed. Attempt 3
+decided it: a tighter tolerance, Gear's method and a damped trapezoidal rule all remove the jumps, while a
+leak on every node does not. The jumps were ngspice's trapezoidal rule ringing on the edge steps of a
++/-300 mV input, not the circuit, and the channel testbenches now integrate with Gear (next paragraph).
+The runs by hand lacked the start-up file that `signoff` writes for ngspice (`set ngbehavior=hsa`, the
+kit's compatibility mode), which moves the figures: the tone testbench at ss_cold read 40.174 dB by hand
+and 40.119 dB under `signoff sim`, both with Gear. Only their comparisons with one another stand; every
+figure of a row in these notes comes from `signoff sim` or a CI run.
+
+**Integration method.** With Gear's method at `trtol=14`, `signoff sim signoff/pemca.toml servo settle`
+at every corner (tree of this change) met the gain in all 20 servo runs (39.62 to 39.87 dB) and the
+common-mode shift (0.65 to 2.45 mV), and the settling at tt, ss_cold, ss_hot and ff_cold (4.4, 4.4, 4.0
+and 4.8 ms); the output DC misses in three runs (below) and the settling at ff_hot (5.6 ms). The tone's
+gain hardly moves: at ss_cold the model testbench's tone run reads 40.119 dB with Gear against 40.120 dB
+for the tone testbench with the trapezoidal rule (`signoff sim`). A 2 ms piece of the tone testbench at tt
+took 12570 iterations with Gear at `trtol=14`, against 12434 with the trapezoidal rule and 20127 with
+Gear's default tolerance, and by hand Gear at `trtol=14` and at its default gave the same gain within
+0.002 dB at tt. The tone, offset, start-up, servo and settle testbenches (and the model testbench, which
+runs the tone and offset decks) now use it; the dead-time, blanking and DAC testbenches keep their own
+settings. `model_gain` at ss_cold reads 0.2995 dB with Gear and the rebuilt blanking cell (0.285 dB
+before), 0.0005 dB inside its limit. The model binary of that run, rerun by hand with one figure changed
+at a time, loses 0.118 dB to the OTA's finite gain (81.5 dB), 0.108 dB to its finite bandwidth
+(40.7 MHz), 0.090 dB to the electrodes' 10 kohm and 0.031 dB to the filter, and gives 40.169 dB with all of
+them ideal, while the transistors read 40.119 dB against a capacitor ratio of 101.72 (40.15 dB): they
+lose less than the model to the same causes, and which effect makes up the difference is not found yet.
 
 **DAC timing.** The far-plate resistors (R C = 460 ns) match the DAC's charge to a 10 kohm electrode, and a
 capacitive electrode delivers its charge within tens of nanoseconds. With Rb and Rf blanked the runs decide.
@@ -526,7 +568,8 @@ so every transient of the channel resolves a second event in each half period. A
 testbench at tt, run by hand four times side by side, took 54.8 s of CPU with the blanking, 33.1 s with
 `pemca_blank` replaced by constant sources that keep the switches closed, 43.7 s with the cell running but
 the switches held closed, and 36.9 s with ideal pulses on the switches. Slower edges on BLK and BLKB (a
-5 ms piece, gate lengths of 1 and 2 um in the last stages) saved 7 %. The whole CI run grows accordingly
-(`doc/ci_times.md`), and the faults check no longer reruns the servo or the model testbench: the DAC fault
+5 ms piece, gate lengths of 1 and 2 um in the last stages) saved 7 %. The rebuilt cell (multiplexer, sink always on) takes 13 % fewer iterations than the first in the same
+piece (`doc/ci_times.md`, where three attempts on the run time are recorded). The whole CI run grows
+accordingly, and the faults check no longer reruns the servo or the model testbench: the DAC fault
 is caught by one step of the DAC alone and the feedback-capacitor fault by the capacitor ratio of the
 held-node deck.

@@ -80,19 +80,22 @@ loop's error.
 `pemca_blank` opens Rf at the OTA outputs and Rb at VCM for a window after each edge of CLK, so no
 pseudo-resistor sees the steps. Each edge starts a ramp: a plate of four MIM units, precharged to VDD while
 its half of the clock is low, is discharged by eight 2/20 um IBIAS diode fingers in series (about 120 nA)
-while it is high. The window lasts until the ramp crosses the threshold of the next inverter, 6.1 to 6.8 us
-over the corners, and a gate of the clock and the squared ramp of each edge drives BLK and BLKB. The cell
+once it is high; the sink runs all the time, and the precharge device overrides it. The window lasts until
+the ramp crosses the threshold of the next inverter, 7.8 to 8.4 us over the corners, and a multiplexer of
+two transmission gates, switched by the clock, passes the squared ramp of the current half period to the
+inverters that drive BLK and BLKB. No node of the cell is left undriven between edges. The cell
 takes CLK from the pin, not from the drawn clock generator, and opens the switches 4 to 10 ns before the
 entering phase crosses VDD/2. Each switch is a minimum transmission gate in `pemca_cnet`, at the end of
 each Rf string on the OTA output and at the source and well of each Rb unit on VCM. Rb and Rf conduct
-about 94 % of the time, so their mean values rise by about 7 %, which the model testbench accounts for.
+about 92 % of the time, so their mean values rise by about 9 %, which the model testbench accounts for.
 
 | Device | Size | Reason |
 |---|---|---|
-| ramp plate | 4 units of cap_mim_m3_1 10 x 10 um an edge | 0.82 pF over 120 nA gives about 6 us with VDD/2 of swing |
+| ramp plate | 4 units of cap_mim_m3_1 10 x 10 um an edge | 0.82 pF over 120 nA gives about 8 us from VDD to the threshold |
 | ramp sink | eight 2/20 um NMOS in series at VBN an edge | 2/160 um, one eighth of the IBIAS diode's current, from the same finger |
 | first inverter on a ramp | 0.42/2 and 0.84/2 um | long, to limit the crowbar current while the slow ramp crosses |
 | blanking switch | NMOS and PMOS 0.42/0.15 um | minimum, so the open end takes little charge |
+| multiplexer gates | NMOS and PMOS 0.42/0.15 um | minimum, each drives one inverter's gate |
 
 The window must outlast the step at every corner with both electrode models and stay short against the
 100 us half period; the rows `blank_window_rise` and `blank_window_fall` hold it within 4 to 10 us, and
