@@ -36,8 +36,8 @@ code zero except the servo's own rows.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Testbench | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| gain at 100 Hz (dB) | 39.5 to 40.5 | 40.00 | 40.10 | 40.04 | 39.90 | 39.81 | tone | extracted core |
-| model against transistors (dB) | 0.3 or less | 0.126 | 0.285 | 0.207 | 0.013 | 0.089 | model | model and extracted core |
+| gain at 100 Hz (dB) | 39.5 to 40.5 | 40.00 | 40.12 | 40.05 | 39.90 | 39.81 | tone | extracted core |
+| model against transistors (dB) | 0.3 or less | 0.131 | 0.2995 | 0.221 | 0.015 | 0.089 | model | model and extracted core |
 | input noise, 0.5 to 150 Hz (nV/rtHz) | 40 or less | 33.2 | 32.6 | 35.5 | 32.0 | 35.7 | noise | extracted core |
 | of it, the servo integrator at baseband (nV/rtHz) |  | 8.1 | 6.6 | 7.9 | 8.5 | 10.9 | noise | extracted core |
 | residual offset, worst of 10 samples (uV) | 20 or less | 4.62 | 6.96 | 4.81 | 4.54 | 4.98 | offset | extracted core |
@@ -67,7 +67,8 @@ code zero except the servo's own rows.
 
 The figures come from the CI run of commit d685295 (`.ci/run` on a clean clone, `signoff run
 signoff/pemca.toml`), except the servo, settling, blanking and DAC rows and the gain and model rows, which
-come from `signoff sim signoff/pemca.toml BENCH` on the tree of this commit. Since d685295 the blanking
+come from `signoff sim signoff/pemca.toml BENCH` on the tree of this commit (the gain from the model
+testbench's run of the tone deck). Since d685295 the blanking
 cell was rebuilt (a multiplexer instead of an AOI gate, the ramp's sink always on; windows 7.8 to 8.4 us
 instead of 6.1 to 6.8 us), and the tone, offset, start-up, servo and settle testbenches integrate with
 Gear's method instead of the trapezoidal rule; the noise, offset, dead-time, loop, start-up and supply rows

@@ -53,7 +53,8 @@ quads are extracted from their layouts and the other four blocks are simulated f
 estimated wire loads. "Model" means the real-number model of `doc/model.md`. Each figure comes from
 the CI run of commit d685295 (`signoff run signoff/pemca.toml` in `.ci/run` on a clean clone), with the
 testbench named in the table, except the servo, settling, blanking, gain and model rows, which come from
-`signoff sim signoff/pemca.toml BENCH` on the tree of this version: since d685295 the blanking cell was
+`signoff sim signoff/pemca.toml BENCH` on the tree of this version (the gain from the model testbench's run
+of the tone deck): since d685295 the blanking cell was
 rebuilt and the channel's transient testbenches integrate with Gear's method (`doc/design_notes.md`,
 "Integration method"), and the other rows were not rerun before this version's CI run. The offset gives the worst of
 ten fixed-seed mismatch samples. The noise is
@@ -63,8 +64,8 @@ judges the same rows in CI.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Testbench | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| gain at 100 Hz (dB) | 39.5 to 40.5 | 40.00 | 40.10 | 40.04 | 39.90 | 39.81 | tone | extracted core |
-| model against transistors (dB) | 0.3 or less | 0.126 | 0.285 | 0.207 | 0.013 | 0.089 | model | model and extracted core |
+| gain at 100 Hz (dB) | 39.5 to 40.5 | 40.00 | 40.12 | 40.05 | 39.90 | 39.81 | tone | extracted core |
+| model against transistors (dB) | 0.3 or less | 0.131 | 0.2995 | 0.221 | 0.015 | 0.089 | model | model and extracted core |
 | input noise, 0.5 to 150 Hz (nV/rtHz) | 40 or less | 33.2 | 32.6 | 35.5 | 32.0 | 35.7 | noise | extracted core |
 | of it, the servo integrator at baseband (nV/rtHz) |  | 8.1 | 6.6 | 7.9 | 8.5 | 10.9 | noise | extracted core |
 | residual offset, worst of 10 samples (uV) | 20 or less | 4.62 | 6.96 | 4.81 | 4.54 | 4.98 | offset | extracted core |
