@@ -380,8 +380,8 @@ servo runs at ss_cold that followed it.
        fails a short testbench of the DAC alone (one step and its sign, row ``dac_step``) and the
        feedback-capacitor fault the capacitor ratio of the held-node deck (row ``model_ratio``), so the
        faults check no longer reruns the servo or the model testbench. The blanking itself made every
-       channel transient slower, and the whole CI is estimated at about 105 minutes, still over its aim.
-     - ``doc/ci_times.md``, from the CI run of d685295, whose spec check took 5620 s.
+       channel transient slower; the whole CI took 100 minutes in the CI run of 60536b3, still over its aim.
+     - ``doc/ci_times.md``, from the CI runs of d685295 and 60536b3.
    * - 39
      - With +/-300 mV at the pins and 10 kohm electrodes at ss_cold, the chopped output jumped by about
        150 mV for whole clock periods, so the servo rows missed there, and the settle testbench jumped the

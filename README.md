@@ -40,14 +40,14 @@ code zero except the servo's own rows.
 | model against transistors (dB) | 0.3 or less | 0.131 | 0.2995 | 0.221 | 0.015 | 0.089 | model | model and extracted core |
 | input noise, 0.5 to 150 Hz (nV/rtHz) | 40 or less | 33.2 | 32.6 | 35.5 | 32.0 | 35.7 | noise | extracted core |
 | of it, the servo integrator at baseband (nV/rtHz) |  | 8.1 | 6.6 | 7.9 | 8.5 | 10.9 | noise | extracted core |
-| residual offset, worst of 10 samples (uV) | 20 or less | 4.62 | 6.96 | 4.81 | 4.54 | 4.98 | offset | extracted core |
+| residual offset, worst of 10 samples (uV) | 20 or less | 7.05 | 6.96 | 7.17 | 6.94 | 6.86 | offset | extracted core |
 | dead time, phase 1 to 2 (ns) | 3 to 12 | 6.79 | 9.64 | 10.63 | 4.57 | 5.23 | deadtime | extracted core |
 | dead time, phase 2 to 1 (ns) | 3 to 12 | 6.80 | 9.65 | 10.65 | 4.57 | 5.24 | deadtime | extracted core |
 | differential phase margin (deg) | 60 or more | 137.7 | 141.5 | 139.4 | 137.2 | 135.9 | loop | extracted core |
 | same, shorted electrodes / leads off (deg) | 60 or more | 114.2 / 92.8 | 114.9 / 88.1 | 113.9 / 87.8 | 117.2 / 100.1 | 117.8 / 101.8 | loop | extracted core |
 | common-mode phase margin (deg) | 60 or more | 75.6 | 77.6 | 77.6 | 74.0 | 77.0 | loop | extracted core |
-| input common-mode error after start-up (mV) | 10 or less | 4.49 | 3.74 | 3.69 | 4.81 | 3.17 | startup | extracted core |
-| supply current (uA) | 120 or less, tt | 93.8 | 94.5 | 94.7 | 92.9 | 93.2 | tone | extracted core |
+| input common-mode error after start-up (mV) | 10 or less | 4.06 | 3.97 | 3.44 | 4.53 | 3.63 | startup | extracted core |
+| supply current (uA) | 120 or less, tt | 94.0 | 94.7 | 94.8 | 93.0 | 93.3 | tone | extracted core |
 | gain on +300 / -300 mV, 10 kohm (dB) | 39.5 to 40.5 | 39.85 / 39.82 | 39.87 / 39.79 | 39.78 / 39.77 | 39.80 / 39.78 | 39.74 / 39.71 | servo | extracted core |
 | output DC after FAST at the input, 10 kohm (uV) | 20 or less | 3.3 / 0.1 | 6.9 / 0.9 | 1.5 / 3.1 | 2.3 / 0.4 | 1.7 / 0.6 | servo | extracted core |
 | input common-mode shift, 10 kohm (mV) | 10 or less | 1.02 / 1.06 | 0.72 / 0.74 | 0.65 / 0.76 | 1.29 / 1.27 | 1.39 / 1.38 | servo | extracted core |
@@ -65,15 +65,14 @@ code zero except the servo's own rows.
 | blanking lead on the entering phase, rising / falling (ns) | 1 or more | 6.6 / 6.5 | 9.4 / 9.5 | 10.3 / 10.3 | 4.7 / 4.5 | 5.1 / 5.4 | blank | extracted core |
 | one DAC step, signed (mV) | 10.0 to 10.8 | 10.396 | 10.396 | 10.396 | 10.396 | 10.396 | dac | extracted core |
 
-The figures come from the CI run of commit d685295 (`.ci/run` on a clean clone, `signoff run
-signoff/pemca.toml`), except the servo, settling, blanking and DAC rows and the gain and model rows, which
-come from `signoff sim signoff/pemca.toml BENCH` on the tree of this commit (the gain from the model
-testbench's run of the tone deck). Since d685295 the blanking
-cell was rebuilt (a multiplexer instead of an AOI gate, the ramp's sink always on; windows 7.8 to 8.4 us
-instead of 6.1 to 6.8 us), and the tone, offset, start-up, servo and settle testbenches integrate with
-Gear's method instead of the trapezoidal rule; the noise, offset, dead-time, loop, start-up and supply rows
-were not rerun on this tree before its CI run. The supply current is judged at tt alone (93.95 uA at tt
-with the rebuilt cell, `signoff sim` of the tone testbench with the trapezoidal rule). The servo rows run
+The figures come from the CI run of commit 60536b3 (`.ci/run` on a clean clone with an empty home,
+`signoff run signoff/pemca.toml`, 100 minutes in all), whose spec check failed exactly the rows of
+`signoff/pending` and whose faults check caught all four faults; its servo, settling, blanking, gain and
+model figures equal those of the `signoff sim` runs on the same tree to the last digit. Since the CI run
+of d685295 the blanking cell was rebuilt (a multiplexer instead of an AOI gate, the ramp's sink always on;
+windows 7.8 to 8.4 us instead of 6.1 to 6.8 us), the tone, offset, start-up, servo and settle testbenches
+integrate with Gear's method instead of the trapezoidal rule, and the start-up testbench runs 70 ms. The
+supply current is judged at tt alone. The servo rows run
 with two electrode models on each input, 10 kohm and 51 kohm in parallel with 47 nF (the general test
 circuit of IEC 60601-2-27, as cited).
 
@@ -93,9 +92,9 @@ testbench of the DAC alone (`dac_step`, -10.40 mV under the fault), a slip in th
 (`feedback_cap`) halves the model's capacitor ratio (`model_ratio`, 50.7), each seen with `signoff sim` in a
 patched copy at one corner. The stretch goal on noise (30 nV/rtHz) is missed at every corner, because the 95 DAC and fine
 units on each OTA input raise its noise factor, as the plan's budget of 33 nV/rtHz at ff_hot foresaw. The
-stretch goal on offset (5 uV) was met at every corner in the CI run of d685295; on this tree the offset
-testbench at ss_cold (`signoff sim`, 10 samples) reads 6.96 uV, which meets the row and misses the stretch
-goal, and the other corners were not rerun before the CI run. The crossing and mismatch records in `doc/records/`
+stretch goal on offset (5 uV) is missed at every corner (6.86 to 7.17 uV, against 4.46 to 4.98 uV in the
+CI run of d685295 with the trapezoidal rule and the first blanking cell); which of the two changes moved it
+was not run apart. The crossing and mismatch records in `doc/records/`
 (`make crossings`, `make mismatch-records`), the start-up cases (`make startup-cases`) and the datasheet's
 range records were made before the servo was added and have not been rerun with it.
 

@@ -19,6 +19,11 @@ environment of PATH and PDK_ROOT and an empty home.
 | unit tests, with the first set-up of their environment (CI run) | d685295 | 84 |
 | `signoff run signoff/pemca.toml`, spec check, with by-hand runs beside it for about 15 minutes (CI run) | d685295 | 5620 |
 | `.ci/run`, whole, the CI run that landed the commit | 0b062c0 | 6642 |
+| unit tests, with the first set-up of their environment (CI run) | 60536b3 | 84 |
+| `signoff run signoff/pemca.toml`, spec check (CI run) | 60536b3 | 5512 |
+| `signoff run signoff/pemca.toml`, faults check (CI run) | 60536b3 | 400 |
+| `signoff run signoff/pemca.toml`, whole (CI run) | 60536b3 | 5914 |
+| `.ci/run`, whole | 60536b3 | 6015 |
 
 In the spec check of e86b2d7 the runs took, summed over corners and samples with eight runs at a time:
 offset 2400 s (50 runs), startup 2218 s (5 runs of 80 ms, the longest 696 s), model 1753 s (5 runs, each
@@ -69,3 +74,10 @@ integrator's R_int load every iteration (a run with each replaced by one resisto
 the same count) but are the design's. The start-up testbench now runs 70 ms instead of 80: its common
 mode moves 0.37 to 0.76 mV in the last 10 ms of the 80 ms records of the d685295 tree, so its settled check
 holds. The whole CI therefore stays far above the 30 minutes aimed at.
+
+In the CI run of 60536b3 (Gear's method, the rebuilt blanking cell, 70 ms start-up) the runs took, summed
+with eight at a time: servo 12214 s (20 runs), offset 8316 s (50), startup 7968 s (5), model 5944 s (5),
+tone 2663 s, loop_mm 2416 s, settle 1216 s, loop 593 s, noise 299 s, deadtime_mm 112 s, blank 83 s, dac
+54 s and deadtime 8 s, against 9892 s for offset, 9042 s for startup and 3075 s for tone in the CI run of
+d685295. The whole `.ci/run` took 100 minutes, against 111 minutes for the CI run that landed 0b062c0.
+

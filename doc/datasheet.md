@@ -51,12 +51,11 @@ low.
 Every figure below is a simulation. "Extracted core" means that the drawn clock generator and both chopper
 quads are extracted from their layouts and the other four blocks are simulated from their schematics with
 estimated wire loads. "Model" means the real-number model of `doc/model.md`. Each figure comes from
-the CI run of commit d685295 (`signoff run signoff/pemca.toml` in `.ci/run` on a clean clone), with the
-testbench named in the table, except the servo, settling, blanking, gain and model rows, which come from
-`signoff sim signoff/pemca.toml BENCH` on the tree of this version (the gain from the model testbench's run
-of the tone deck): since d685295 the blanking cell was
+the CI run of commit 60536b3 (`signoff run signoff/pemca.toml` in `.ci/run` on a clean clone), with the
+testbench named in the table; its servo, settling, blanking, gain and model figures equal those of
+`signoff sim signoff/pemca.toml BENCH` on the same tree. Since the CI run of d685295 the blanking cell was
 rebuilt and the channel's transient testbenches integrate with Gear's method (`doc/design_notes.md`,
-"Integration method"), and the other rows were not rerun before this version's CI run. The offset gives the worst of
+"Integration method"). The offset gives the worst of
 ten fixed-seed mismatch samples. The noise is
 a .noise estimate with the clock held in phase 1, folded from 5 kHz and its odd harmonics up to the 15th
 into 0.5 to 150 Hz, because ngspice has no periodic noise analysis. `signoff run signoff/pemca.toml`
@@ -68,14 +67,14 @@ judges the same rows in CI.
 | model against transistors (dB) | 0.3 or less | 0.131 | 0.2995 | 0.221 | 0.015 | 0.089 | model | model and extracted core |
 | input noise, 0.5 to 150 Hz (nV/rtHz) | 40 or less | 33.2 | 32.6 | 35.5 | 32.0 | 35.7 | noise | extracted core |
 | of it, the servo integrator at baseband (nV/rtHz) |  | 8.1 | 6.6 | 7.9 | 8.5 | 10.9 | noise | extracted core |
-| residual offset, worst of 10 samples (uV) | 20 or less | 4.62 | 6.96 | 4.81 | 4.54 | 4.98 | offset | extracted core |
+| residual offset, worst of 10 samples (uV) | 20 or less | 7.05 | 6.96 | 7.17 | 6.94 | 6.86 | offset | extracted core |
 | dead time, phase 1 to 2 (ns) | 3 to 12 | 6.79 | 9.64 | 10.63 | 4.57 | 5.23 | deadtime | extracted core |
 | dead time, phase 2 to 1 (ns) | 3 to 12 | 6.80 | 9.65 | 10.65 | 4.57 | 5.24 | deadtime | extracted core |
 | differential phase margin (deg) | 60 or more | 137.7 | 141.5 | 139.4 | 137.2 | 135.9 | loop | extracted core |
 | same, shorted electrodes / leads off (deg) | 60 or more | 114.2 / 92.8 | 114.9 / 88.1 | 113.9 / 87.8 | 117.2 / 100.1 | 117.8 / 101.8 | loop | extracted core |
 | common-mode phase margin (deg) | 60 or more | 75.6 | 77.6 | 77.6 | 74.0 | 77.0 | loop | extracted core |
-| input common-mode error after start-up (mV) | 10 or less | 4.49 | 3.74 | 3.69 | 4.81 | 3.17 | startup | extracted core |
-| supply current (uA) | 120 or less, tt | 93.8 | 94.5 | 94.7 | 92.9 | 93.2 | tone | extracted core |
+| input common-mode error after start-up (mV) | 10 or less | 4.06 | 3.97 | 3.44 | 4.53 | 3.63 | startup | extracted core |
+| supply current (uA) | 120 or less, tt | 94.0 | 94.7 | 94.8 | 93.0 | 93.3 | tone | extracted core |
 | gain on +300 / -300 mV, 10 kohm (dB) | 39.5 to 40.5 | 39.85 / 39.82 | 39.87 / 39.79 | 39.78 / 39.77 | 39.80 / 39.78 | 39.74 / 39.71 | servo | extracted core |
 | output DC after FAST at the input, 10 kohm (uV) | 20 or less | 3.3 / 0.1 | 6.9 / 0.9 | 1.5 / 3.1 | 2.3 / 0.4 | 1.7 / 0.6 | servo | extracted core |
 | input common-mode shift, 10 kohm (mV) | 10 or less | 1.02 / 1.06 | 0.72 / 0.74 | 0.65 / 0.76 | 1.29 / 1.27 | 1.39 / 1.38 | servo | extracted core |
@@ -97,8 +96,8 @@ The model testbench runs the transistor tone, noise, offset and dead-time testbe
 (the same decks as the tone, noise, offset and deadtime testbenches, with nominal devices for its offset),
 so those rows name it. The loop testbench runs with electrodes of 10 kohm, 1 mohm and 1 Gohm at each
 corner. The
-stretch goal on offset (5 uV or less) is missed at ss_cold (6.96 uV, `signoff sim` on this version, met at
-the other corners in the CI run of d685295), and the one on noise (30 nV/rtHz or less) is
+stretch goal on offset (5 uV or less) is missed at every corner (6.86 to 7.17 uV; 4.46 to 4.98 uV in the CI
+run of d685295, before Gear's method and the rebuilt blanking cell), and the one on noise (30 nV/rtHz or less) is
 missed at every corner.
 
 ## Model
@@ -233,8 +232,8 @@ sqrt(40^2 - 35.7^2) = 18 nV/rtHz at the input at ff_hot, so the full code tolera
 VCM noise from 0.5 to 150 Hz; the bench's VCM (0.7 V through 10 kohm and 100 nF) is far quieter.
 
 The rows of the servo, over the corners, are simulations of the channel with the extracted core,
-from `signoff sim signoff/pemca.toml servo settle` and `signoff sim signoff/pemca.toml blank` on the tree of
-this change (Gear integration, the rebuilt blanking cell), except the margins and the corner, which come from the block figures that the model testbench measures from the
+from the CI run of commit 60536b3 (Gear integration, the rebuilt blanking cell), except the margins and the
+corner, which come from the block figures that the model testbench measures from the
 schematic of the servo blocks. The lower OTA output's minimum is taken over the window, so it includes the
 step on every edge, and the electrode current is the mean over whole chopper periods.
 

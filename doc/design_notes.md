@@ -529,8 +529,10 @@ took 12570 iterations with Gear at `trtol=14`, against 12434 with the trapezoida
 Gear's default tolerance, and by hand Gear at `trtol=14` and at its default gave the same gain within
 0.002 dB at tt. The tone, offset, start-up, servo and settle testbenches (and the model testbench, which
 runs the tone and offset decks) now use it; the dead-time, blanking and DAC testbenches keep their own
-settings. `model_gain` at ss_cold reads 0.2995 dB with Gear and the rebuilt blanking cell (0.285 dB
-before), 0.0005 dB inside its limit. The model binary of that run, rerun by hand with one figure changed
+settings. In the CI run of 60536b3 the worst offset of ten samples rose to 6.86 to 7.17 uV over the
+corners (4.46 to 4.98 uV in the CI run of d685295), which meets its row and misses its stretch goal; which
+of Gear's method and the rebuilt blanking cell moved it was not run apart. `model_gain` at ss_cold reads
+0.2995 dB with Gear and the rebuilt blanking cell (0.285 dB before), 0.0005 dB inside its limit. The model binary of that run, rerun by hand with one figure changed
 at a time, loses 0.118 dB to the OTA's finite gain (81.5 dB), 0.108 dB to its finite bandwidth
 (40.7 MHz), 0.090 dB to the electrodes' 10 kohm and 0.031 dB to the filter, and gives 40.169 dB with all of
 them ideal, while the transistors read 40.119 dB against a capacitor ratio of 101.72 (40.15 dB): they
