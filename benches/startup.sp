@@ -3,10 +3,10 @@
 .include ../blocks/pemca_channel.spice
 
 * KLU, which ran a channel transient faster than Sparse by hand (design notes, "Solver"); it breaks
-* .noise, which this testbench does not run. Gear integration: with +/-300 mV at the pins the
-* trapezoidal rule rang on the chopper edges and moved the chopped output for whole clock periods
-* (design notes, "Integration method"). trtol=14 keeps Gear's time steps near the trapezoidal rule's;
-* Gear's default gave the same gain within 0.002 dB in the tone testbench at tt.
+* .noise, which this testbench does not run. Gear integration, as in every channel testbench: with
+* +/-300 mV at the pins (servo testbench) the trapezoidal rule rang on the chopper edges and moved the
+* chopped output for whole clock periods (design notes, "Integration method"). trtol=14 keeps Gear's
+* time steps near the trapezoidal rule's; Gear's default gave the same gain within 0.002 dB at tt.
 .options klu method=gear trtol=14
 
 * start_mv below zero starts the inputs that far from VCM at full supply

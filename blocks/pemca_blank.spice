@@ -11,7 +11,7 @@ XI1P clkd clkb VDD VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.4872 as=0.4872
 
 * Ramp after the rising edge
 * The plate is precharged to VDD while CLK is low and discharged by a sink of eight IBIAS diode
-* fingers in series, about 120 nA, once CLK is high. The window is C (VDD - Vth)/I, about 7 us,
+* fingers in series, about 120 nA, once CLK is high. The window is C (VDD - Vth)/I, about 8 us,
 * and both ramps share one design, so the two windows match. The sink runs all the time, so the
 * stack has no node that floats while the precharge device holds the plate at VDD.
 XPRr rampr clkd VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; overrides the 120 nA sink by far

@@ -516,16 +516,16 @@ leak on every node does not. The jumps were ngspice's trapezoidal rule ringing o
 +/-300 mV input, not the circuit, and the channel testbenches now integrate with Gear (next paragraph).
 The runs by hand lacked the start-up file that `signoff` writes for ngspice (`set ngbehavior=hsa`, the
 kit's compatibility mode), which moves the figures: the tone testbench at ss_cold read 40.174 dB by hand
-and 40.119 dB under `signoff sim`, both with Gear. Only their comparisons with one another stand; every
-figure of a row in these notes comes from `signoff sim` or a CI run.
+and 40.119 dB under `signoff sim`, both with Gear. Only their comparisons with one another stand; the
+figures that the rows judge come from `signoff sim` or a CI run.
 
 **Integration method.** With Gear's method at `trtol=14`, `signoff sim signoff/pemca.toml servo settle`
 at every corner (tree of this change) met the gain in all 20 servo runs (39.62 to 39.87 dB) and the
 common-mode shift (0.65 to 2.45 mV), and the settling at tt, ss_cold, ss_hot and ff_cold (4.4, 4.4, 4.0
 and 4.8 ms); the output DC misses in three runs (below) and the settling at ff_hot (5.6 ms). The tone's
 gain hardly moves: at ss_cold the model testbench's tone run reads 40.119 dB with Gear against 40.120 dB
-for the tone testbench with the trapezoidal rule (`signoff sim`). A 2 ms piece of the tone testbench at tt
-took 12570 iterations with Gear at `trtol=14`, against 12434 with the trapezoidal rule and 20127 with
+for the tone testbench with the trapezoidal rule (`signoff sim`). A 2 ms piece of the tone testbench at tt,
+run by hand, took 12570 iterations with Gear at `trtol=14`, against 12434 with the trapezoidal rule and 20127 with
 Gear's default tolerance, and by hand Gear at `trtol=14` and at its default gave the same gain within
 0.002 dB at tt. The tone, offset, start-up, servo and settle testbenches (and the model testbench, which
 runs the tone and offset decks) now use it; the dead-time, blanking and DAC testbenches keep their own
