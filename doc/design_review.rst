@@ -9,8 +9,9 @@ channel, row 15 from the review of the plan's drawn core, row 16 from the channe
 mismatch, rows 17 to 19 from the second review round of the plan's model, rows 20 to 22 from the
 datasheet's runs and the noise stretch attempts, row 23 from a CI run, rows 24 to 28 from the third review
 round of the plan's servo loop, rows 29 to 33 from the servo's runs, and rows 34 to 38 from the fourth review
-round, on real electrodes (findings 19, 20, 22, 23 and 24 of the plan's review), and rows 39 to 41 from the
-servo runs at ss_cold that followed it.
+round, on real electrodes (findings 19, 20, 22, 23 and 24 of the plan's review), rows 39 to 41 from the
+servo runs at ss_cold that followed it, and rows 42 to 44 from the 10 mVpp signal range (finding 16 of the
+third round and finding 21 of the fourth).
 
 .. list-table::
    :header-rows: 1
@@ -406,7 +407,36 @@ servo runs at ss_cold that followed it.
        The model loses 0.35 dB to the OTA's finite gain and bandwidth, the electrodes and the filter; the
        transistors lose less to the same causes.
      - medium
-     - None yet: the effect that the model misses is not found. The row holds, and any change of the
-       channel or its testbenches at ss_cold is checked against it.
+     - None yet. A likely part is the Rf string's value at 5 kHz, which the gate capacitance to VPR raises
+       above the DC value that the model reads: a copy with bootstrapped gates read 0.148 dB at ss_cold
+       (design notes, Signal range). The row holds, and any change of the channel or its testbenches at
+       ss_cold is checked against it.
      - Model testbench at every corner (``signoff sim`` at ss_cold and ss_hot for this change; the CI run
        at every corner).
+   * - 42
+     - Third round, finding 16: a 10 mVpp tone swings each OTA output 250 mV each way, but the NMOS
+       cascodes leave an output only 0.23 V of downward room at ff_hot and 0.26 V at ss_hot (Vds less
+       vdsat at the operating point, loop testbench).
+     - high
+     - None in the blocks yet. 4/20 um folding sinks biased from a VBP finger and a lower folding node
+       gave at least 307 mV over 10 mismatch samples in a copy of the OTA, but the copy of the channel
+       that carried it did not settle in the start-up testbench at ss_cold (design notes, Signal range).
+     - The datasheet's range table. The room rows come with the fix.
+   * - 43
+     - Fourth round, finding 21: the CMFB sense pairs are linear over about +/-70 mV of each output, so
+       at 10 mVpp the common-mode loop is blind and the lower output falls to 0.31 V at tt. With the
+       sense idealised by hand, the 10 mVpp gain at ss_cold rose from 38.92 to 39.70 dB.
+     - high
+     - None in the blocks yet. A min/max sense (a PMOS pair following the lower output and an NMOS pair
+       the higher, averaged by equal resistors) kept 99.4 to 100 % of its transconductance to +/-0.6 V
+       in a copy of the OTA, with the start-up result of row 42.
+     - The datasheet's range table. The CMFB range row comes with the fix.
+   * - 44
+     - With its gates at VPR, Rf conducts 325 times more at +250 mV than at -250 mV (tt), so the chopped
+       swing of a 10 mVpp tone pumps the OTA inputs up by 62 mV and the gain falls to 37.63 dB.
+     - high
+     - None in the blocks yet. Gates that follow each pair's shared node through a capacitor, held at
+       VPR at DC and reset by FAST, made the string symmetric and gave 39.59 dB at tt, but cost 0.14 to
+       0.21 dB of droop in the tone testbench and 0.15 dB in the servo gain at ss_hot with 51 kohm in
+       parallel with 47 nF (39.47 dB, below ``servo_gain``).
+     - The datasheet's range table. The range rows come with the fix.

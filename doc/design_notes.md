@@ -575,3 +575,86 @@ piece (`doc/ci_times.md`, where three attempts on the run time are recorded). Th
 accordingly, and the faults check no longer reruns the servo or the model testbench: the DAC fault
 is caught by one step of the DAC alone and the feedback-capacitor fault by the capacitor ratio of the
 held-node deck.
+
+## Signal range
+
+**Where a 10 mVpp tone lost its gain.** A 10 mVpp tone swings each OTA output 250 mV each way in the
+chopped domain. `signoff sim signoff/pemca.toml servo --corner tt --at vpp_mv=10 --at offset_mv=300 --at
+electrode=0` gave 37.63 dB, with the OTA input common mode 62 mV above its reference and still moving 62.8
+mV across the window, and the lower OTA output down to 313 mV. Copies of that run folder were run by hand
+with signoff's start-up file and one part idealised at a time:
+
+| Corner | Rf | CMFB sense | Gain (dB) | Input common mode |
+|---|---|---|---|---|
+| tt | units, gate at VPR | pairs | 37.63 | moving 62.8 mV |
+| tt | linear 400 Mohm a unit | pairs | 39.57 | 0.62 mV shift |
+| tt | units, gate at VPR | ideal mean of the outputs | 39.35 | moving 48.9 mV |
+| tt | linear 400 Mohm a unit | ideal mean of the outputs | 39.68 | 1.75 mV shift |
+| ss_cold | gate bootstrapped (below) | pairs | 38.92 | moving 1.70 mV |
+| ss_cold | gate bootstrapped | ideal mean of the outputs | 39.70 | 1.97 mV shift |
+
+Rf's rectification cost most of the gain at tt, and the blind common-mode loop the rest. At ss_cold,
+where the sense pairs' linear range is smallest against the output's operating point, the common-mode loop
+costs 0.8 dB on its own.
+
+**Rf with bootstrapped gates.** Each pair of Rf units now takes its gate from its shared source and well
+node through a 4 x 4 um MIM capacitor (about 35 fF), and a back-to-back pair of diode-connected 0.42/0.5 um
+PMOS holds the gate at VPR at DC (0.5 to 2 Tohm near zero volts over the corners). Under the chopped swing
+each unit keeps the replica's gate-source voltage, so the string conducts alike for both signs, and at DC
+each unit keeps the replica's value. A by-hand sweep of one string (bias block for VPR, one end at VCM):
+
+| Across the string | tt, gate at VPR | tt, gate bootstrapped | ss_cold, gate at VPR | ss_cold, bootstrapped |
+|---|---|---|---|---|
+| +250 mV | 2639 pA | 50.0 pA | 4713 pA | 38.7 pA |
+| -250 mV | 8.1 pA | 50.0 pA | 5.7 pA | 38.7 pA |
+| small-signal value | 4.686 Gohm | 4.700 Gohm | 5.905 Gohm | 5.929 Gohm |
+
+Driven alone with a +/-250 mV, 5 kHz square wave and the blanking switch, the string put 193 pA of mean
+current into GP at tt with the gate at VPR and 0.30 pA bootstrapped. The other candidates were rejected
+from their values: a Harrison pair (gate and well at the shared node) measured 3.54 Tohm at tt and 12.2
+Tohm at ss_cold for six pairs, which would multiply the OTA's own offset some 10,000 times at its output,
+and a 6/0.18 Harrison pair as the hold spans 588 Gohm at tt to 0.5 Gohm at ff_hot, too little for the gate
+to follow at 5 kHz there.
+
+**Gain lost to Rf's droop.** With the gate at VPR, each unit's gate capacitance shunted the string's inner
+nodes to an AC ground, so at 5 kHz the string passed less current than its DC value gives (an effective
+13.7 Gohm at +/-25 mV at tt against 4.69 Gohm at DC). Bootstrapped, it passes nearly its DC value
+(7.4 Gohm effective), so the droop of the chopped square wave through Cfb deepens and the tone testbench
+lost 0.14 dB at tt, 0.21 dB at ss_cold and 0.05 dB at ff_hot (39.86, 39.91 and 39.76 dB). The model
+testbench, which uses the DC value, now reads 0.148 dB of model error at ss_cold against 0.2995 before: the
+string's AC value was much of the unexplained deficit of the model (design review row 41). A string of 24
+units (1 + Rf/Rb = 25) gave 39.97 dB at ss_cold in the tone testbench and 39.46 dB in the servo testbench at
+ss_hot with 51 kohm in parallel with 47 nF at -300 mV (39.47 dB with 12 units), but those runs carried the
+first gate reset below, which was later replaced, so they are no clean comparison. The string stays at 12
+units, with which every other run here was made.
+
+**Power-up of the bootstrapped gates.** After a supply ramp each gate starts a few hundred millivolts from
+VPR (+231 mV above its source for the pair at the output at tt, where it must sit about 250 mV below), and
+the hold removed only 74 mV of that in 12 ms, so the pair stayed open for well over 100 ms. The start-up
+row still held, because Rb sets the common mode. FAST now resets every gate to VPR through a minimum PMOS
+whose well is at VPR. A first reset through an NMOS to VPR broke the model testbench's held-node runs
+(Rf read 63 Mohm), because ngspice's gmin across the NMOS junctions pulled each gate toward VSS through
+1 Tohm against the hold's 0.5 to 2 Tohm. With the PMOS the junctions lean toward VPR, and the model
+testbench at ss_cold read Rf 5.67 Gohm and 0.148 dB of model error.
+
+**Common-mode sense over the whole swing.** In a copy of the OTA a PMOS pair, whose common source follows the
+lower of the two outputs, and an NMOS pair, whose common source follows the higher, replace the two sense
+pairs. Two equal 2 Mohm res_high_po resistors (each with 0.45 pF across it) average the two common sources,
+so the differential swing cancels, and a replica with its gates at VCM gives the reference for the pair
+that drives CMC. Each half keeps its headroom at 1.62 V because it follows only the half of the swing
+nearest its own rail. The folding sinks became 4/20 um fingers biased from one VBP finger, so that they
+track the tail and the loads and the control sinks stay near 2 uA, and the VBNC self-cascode sets the
+folding node lower. `signoff sim` of the loop testbench on that copy gave the cascodes' room (Vds less
+vdsat) as 316 to 403 mV downward and 522 to 937 mV upward at the operating point over the corners, 307 mV
+downward at worst over 10 mismatch samples at ss_hot, the output common mode within 671 to 760 mV and
+`pm_cm` of at least 68.5 degrees over the samples. A .dc sweep of a second OTA whose outputs are forced to
++/-0.6 V differential kept 99.4 to 100 % of the common-mode transconductance (the two sense pairs keep
+about 0.1 % of theirs at +/-0.3 V per output).
+
+**Both together, and why they are not in the blocks yet.** With the bootstrapped Rf and the new OTA in one
+copy of the channel (`signoff sim`, one corner each): the noise testbench read 37.94 nV/rtHz at ff_hot
+(35.7 before, the wider sinks' gm), the model testbench at ss_cold read the tone at 39.76 dB with 0.017 dB
+of model error, and the start-up testbench at ss_cold gave no value, because the input common mode still
+moved -1.37 mV in the last 10 ms of the 70 ms record. Which of the two changes keeps the common mode moving
+was not run apart. The locked `startup_cm` row would fail, so neither change is in the blocks, and the
+range, room and CMFB range rows wait for them.
