@@ -418,9 +418,10 @@ third round and finding 21 of the fourth).
        cascodes leave an output only 0.23 V of downward room at ff_hot and 0.26 V at ss_hot (Vds less
        vdsat at the operating point, loop testbench).
      - high
-     - None in the blocks yet. 4/20 um folding sinks biased from a VBP finger and a lower folding node
-       gave at least 307 mV over 10 mismatch samples in a copy of the OTA, but the copy of the channel
-       that carried it did not settle in the start-up testbench at ss_cold (design notes, Signal range).
+     - None in the blocks yet. 4/20 um folding sinks biased from VBP fingers and a lower folding node
+       gave at least 305.6 mV over 10 mismatch samples in a copy of the OTA, but the copy of the channel
+       that carried an earlier cut of it did not settle in the start-up testbench at ss_cold (design
+       notes, Signal range).
      - The datasheet's range table. The room rows come with the fix.
    * - 43
      - Fourth round, finding 21: the CMFB sense pairs are linear over about +/-70 mV of each output, so
@@ -428,7 +429,7 @@ third round and finding 21 of the fourth).
        sense idealised by hand, the 10 mVpp gain at ss_cold rose from 38.92 to 39.70 dB.
      - high
      - None in the blocks yet. A min/max sense (a PMOS pair following the lower output and an NMOS pair
-       the higher, averaged by equal resistors) kept 99.4 to 100 % of its transconductance to +/-0.6 V
+       the higher, averaged by equal resistors) kept 99.2 to 100 % of its transconductance to +/-0.6 V
        in a copy of the OTA, with the start-up result of row 42.
      - The datasheet's range table. The CMFB range row comes with the fix.
    * - 44

@@ -638,22 +638,32 @@ whose well is at VPR. A first reset through an NMOS to VPR broke the model testb
 testbench at ss_cold read Rf 5.67 Gohm and 0.148 dB of model error.
 
 **Common-mode sense over the whole swing.** In a copy of the OTA a PMOS pair, whose common source follows the
-lower of the two outputs, and an NMOS pair, whose common source follows the higher, replace the two sense
+lower of the two outputs, and an NMOS pair, whose common source follows the higher, feed the two comparator
 pairs. Two equal 2 Mohm res_high_po resistors (each with 0.45 pF across it) average the two common sources,
-so the differential swing cancels, and a replica with its gates at VCM gives the reference for the pair
-that drives CMC. Each half keeps its headroom at 1.62 V because it follows only the half of the swing
-nearest its own rail. The folding sinks became 4/20 um fingers biased from one VBP finger, so that they
-track the tail and the loads and the control sinks stay near 2 uA, and the VBNC self-cascode sets the
-folding node lower. `signoff sim` of the loop testbench on that copy gave the cascodes' room (Vds less
-vdsat) as 316 to 403 mV downward and 522 to 937 mV upward at the operating point over the corners, 307 mV
-downward at worst over 10 mismatch samples at ss_hot, the output common mode within 671 to 760 mV and
-`pm_cm` of at least 68.5 degrees over the samples. A .dc sweep of a second OTA whose outputs are forced to
-+/-0.6 V differential kept 99.4 to 100 % of the common-mode transconductance (the two sense pairs keep
-about 0.1 % of theirs at +/-0.3 V per output).
+so the differential swing cancels, and a replica with its gates at VCM gives the reference. Each half keeps
+its headroom at 1.62 V because it follows only the half of the swing nearest its own rail. The folding
+sinks became 31 fingers of 4/20 um biased from two VBP fingers, so that they track the tail and the loads
+(the control current needed at the operating point went from 1.67 to 2.57 uA over the corners to 2.00 to
+2.18 uA), and the VBNC self-cascode sets the folding node about 80 mV lower. `signoff sim` of the loop
+testbench on that copy gave the cascodes' room (Vds less vdsat) as 325 to 414 mV downward and 522 to 933 mV
+upward at the operating point over the corners, 305.6 mV downward at worst over 10 mismatch samples at
+ss_hot, the output common mode within 680 to 760 mV and `pm_cm` of at least 69.25 degrees over the samples,
+and the noise testbench 35.72 and 36.45 nV/rtHz at ss_hot and ff_hot. A .dc sweep of a second OTA whose
+outputs are forced to +/-0.6 V differential kept 99.2 to 100 % of the common-mode transconductance, where
+the two plain sense pairs kept 4 to 6 %. The 10 mVpp servo run at tt on +300 mV read 39.52 dB with this
+OTA and the old Rf. Tried and dropped on the way:
 
-**Both together, and why they are not in the blocks yet.** With the bootstrapped Rf and the new OTA in one
-copy of the channel (`signoff sim`, one corner each): the noise testbench read 37.94 nV/rtHz at ff_hot
-(35.7 before, the wider sinks' gm), the model testbench at ss_cold read the tone at 39.76 dB with 0.017 dB
+| Attempt | Result |
+|---|---|
+| capacitive averaging with 2 x 20 or 2 x 40 Mohm of res_high_po to the averaged node | the resistors load outputs of about 25 Mohm, 73.9 and 76.3 dB of open-loop gain |
+| self-biased back-to-back pseudo-resistors as that path | 15 fA at ss_cold to 9 pA at ff_hot at 30 mV, a 600 times spread |
+| degenerated PMOS sense pairs | 0.705 V of gate-source voltage at ss_cold puts the source above 1.62 V for a gate at 1.0 V |
+| a 256/8 NMOS cascode | 14 mV less vdsat, but more gds and about 1 dB less gain |
+| control sinks at L=4 | `pm_cm` 73 degrees, but their flicker noise doubled (37.10 and 37.97 nV/rtHz at ss_hot and ff_hot) |
+
+**Both together, and why they are not in the blocks yet.** With the bootstrapped Rf and an earlier cut of the
+new OTA (control sinks at L=4) in one copy of the channel (`signoff sim`, one corner each): the noise
+testbench read 37.94 nV/rtHz at ff_hot, the model testbench at ss_cold read the tone at 39.76 dB with 0.017 dB
 of model error, and the start-up testbench at ss_cold gave no value, because the input common mode still
 moved -1.37 mV in the last 10 ms of the 70 ms record. Which of the two changes keeps the common mode moving
 was not run apart. The locked `startup_cm` row would fail, so neither change is in the blocks, and the
