@@ -594,11 +594,11 @@ with signoff's start-up file and one part idealised at a time:
 | ss_cold | gate bootstrapped | ideal mean of the outputs | 39.70 | 1.97 mV shift |
 
 Rf's rectification cost most of the gain at tt, and the blind common-mode loop the rest. At ss_cold,
-where the sense pairs' linear range is smallest against the output's operating point, the common-mode loop
-costs 0.8 dB on its own.
+where the output common mode sits 44 mV above VCM and so takes most of the sense pairs' linear range, the
+common-mode loop costs 0.8 dB on its own.
 
-**Rf with bootstrapped gates.** Each pair of Rf units now takes its gate from its shared source and well
-node through a 4 x 4 um MIM capacitor (about 35 fF), and a back-to-back pair of diode-connected 0.42/0.5 um
+**Rf with bootstrapped gates.** In a copy of `pemca_cnet` each pair of Rf units takes its gate from its
+shared source and well node through a 4 x 4 um MIM capacitor (about 35 fF), and a back-to-back pair of diode-connected 0.42/0.5 um
 PMOS holds the gate at VPR at DC (0.5 to 2 Tohm near zero volts over the corners). Under the chopped swing
 each unit keeps the replica's gate-source voltage, so the string conducts alike for both signs, and at DC
 each unit keeps the replica's value. A by-hand sweep of one string (bias block for VPR, one end at VCM):
