@@ -24,6 +24,11 @@ environment of PATH and PDK_ROOT and an empty home.
 | `signoff run signoff/pemca.toml`, faults check (CI run) | 60536b3 | 400 |
 | `signoff run signoff/pemca.toml`, whole (CI run) | 60536b3 | 5914 |
 | `.ci/run`, whole | 60536b3 | 6015 |
+| unit tests, with the first set-up of their environment (CI run) | eff168c | 127 |
+| `signoff run signoff/pemca.toml`, spec check, with by-hand runs beside it for its first 5 minutes (CI run) | eff168c | 6013 |
+| `signoff run signoff/pemca.toml`, faults check (CI run) | eff168c | 476 |
+| `signoff run signoff/pemca.toml`, whole (CI run) | eff168c | 6489 |
+| `.ci/run`, whole | eff168c | 6643 |
 
 In the spec check of e86b2d7 the runs took, summed over corners and samples with eight runs at a time:
 offset 2400 s (50 runs), startup 2218 s (5 runs of 80 ms, the longest 696 s), model 1753 s (5 runs, each
