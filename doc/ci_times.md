@@ -25,7 +25,7 @@ environment of PATH and PDK_ROOT and an empty home.
 | `signoff run signoff/pemca.toml`, whole (CI run) | 60536b3 | 5914 |
 | `.ci/run`, whole | 60536b3 | 6015 |
 | unit tests, with the first set-up of their environment (CI run) | eff168c | 127 |
-| `signoff run signoff/pemca.toml`, spec check, with by-hand runs beside it for its first 5 minutes (CI run) | eff168c | 6013 |
+| `signoff run signoff/pemca.toml`, spec check, with other runs beside it for about its first 25 minutes (CI run) | eff168c | 6013 |
 | `signoff run signoff/pemca.toml`, faults check (CI run) | eff168c | 476 |
 | `signoff run signoff/pemca.toml`, whole (CI run) | eff168c | 6489 |
 | `.ci/run`, whole | eff168c | 6643 |
