@@ -426,7 +426,8 @@ third round and finding 21 of the fourth).
    * - 43
      - Fourth round, finding 21: the CMFB sense pairs are linear over about +/-70 mV of each output, so
        at 10 mVpp the common-mode loop is blind and the lower output falls to 0.31 V at tt. With the
-       sense idealised by hand, the 10 mVpp gain at ss_cold rose from 38.92 to 39.70 dB.
+       sense idealised by hand and the bootstrapped Rf of row 44, the 10 mVpp gain at ss_cold rose from
+       38.92 to 39.70 dB.
      - high
      - None in the blocks yet. A min/max sense (a PMOS pair following the lower output and an NMOS pair
        the higher, averaged by equal resistors) kept 99.2 to 100 % of its transconductance to +/-0.6 V
@@ -436,8 +437,9 @@ third round and finding 21 of the fourth).
      - With its gates at VPR, Rf conducts 325 times more at +250 mV than at -250 mV (tt), so the chopped
        swing of a 10 mVpp tone pumps the OTA inputs up by 62 mV and the gain falls to 37.63 dB.
      - high
-     - None in the blocks yet. Gates that follow each pair's shared node through a capacitor, held at
-       VPR at DC and reset by FAST, made the string symmetric and gave 39.59 dB at tt, but cost 0.14 to
-       0.21 dB of droop in the tone testbench and 0.15 dB in the servo gain at ss_hot with 51 kohm in
-       parallel with 47 nF (39.47 dB, below ``servo_gain``).
+     - None in the blocks yet. Gates that follow each pair's shared node through a capacitor and are
+       held at VPR at DC made the string symmetric and gave 39.59 dB at tt, but cost 0.14 to 0.21 dB of
+       droop in the tone testbench and 0.15 dB in the servo gain at ss_hot with 51 kohm in parallel with
+       47 nF (39.47 dB, below ``servo_gain``). These runs had no gate reset; the reset by FAST added
+       later was run in the model testbench at ss_cold only.
      - The datasheet's range table. The range rows come with the fix.

@@ -598,8 +598,8 @@ where the output common mode sits 44 mV above VCM and so takes most of the sense
 common-mode loop costs 0.8 dB on its own.
 
 **Rf with bootstrapped gates.** In a copy of `pemca_cnet` each pair of Rf units takes its gate from its
-shared source and well node through a 4 x 4 um MIM capacitor (about 35 fF), and a back-to-back pair of diode-connected 0.42/0.5 um
-PMOS holds the gate at VPR at DC (0.5 to 2 Tohm near zero volts over the corners). Under the chopped swing
+shared source and well node through a 4 x 4 um MIM capacitor (about 35 fF), and a back-to-back pair of
+diode-connected 0.42/0.5 um PMOS holds the gate at VPR at DC (0.5 to 2 Tohm near zero volts over the corners). Under the chopped swing
 each unit keeps the replica's gate-source voltage, so the string conducts alike for both signs, and at DC
 each unit keeps the replica's value. A by-hand sweep of one string (bias block for VPR, one end at VCM):
 
@@ -622,7 +622,8 @@ nodes to an AC ground, so at 5 kHz the string passed less current than its DC va
 (7.4 Gohm effective), so the droop of the chopped square wave through Cfb deepens and the tone testbench
 lost 0.14 dB at tt, 0.21 dB at ss_cold and 0.05 dB at ff_hot (39.86, 39.91 and 39.76 dB). The model
 testbench, which uses the DC value, now reads 0.148 dB of model error at ss_cold against 0.2995 before: the
-string's AC value was much of the unexplained deficit of the model (design review row 41). A string of 24
+string's AC value is likely much of the unexplained deficit of the model (design review row 41), which was
+not run apart. A string of 24
 units (1 + Rf/Rb = 25) gave 39.97 dB at ss_cold in the tone testbench and 39.46 dB in the servo testbench at
 ss_hot with 51 kohm in parallel with 47 nF at -300 mV (39.47 dB with 12 units), but those runs carried the
 first gate reset below, which was later replaced, so they are no clean comparison. The string stays at 12
