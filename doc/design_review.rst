@@ -10,8 +10,8 @@ mismatch, rows 17 to 19 from the second review round of the plan's model, rows 2
 datasheet's runs and the noise stretch attempts, row 23 from a CI run, rows 24 to 28 from the third review
 round of the plan's servo loop, rows 29 to 33 from the servo's runs, and rows 34 to 38 from the fourth review
 round, on real electrodes (findings 19, 20, 22, 23 and 24 of the plan's review), rows 39 to 41 from the
-servo runs at ss_cold that followed it, and rows 42 to 44 from the 10 mVpp signal range (finding 16 of the
-third round and finding 21 of the fourth).
+servo runs at ss_cold that followed it, rows 42 to 44 from the 10 mVpp signal range (finding 16 of the
+third round and finding 21 of the fourth), and row 45 from runs of the channel under its documented use.
 
 .. list-table::
    :header-rows: 1
@@ -443,3 +443,9 @@ third round and finding 21 of the fourth).
        47 nF (39.47 dB, below ``servo_gain``). These runs had no gate reset; the reset by FAST added
        later was run in the model testbench at ss_cold only.
      - The datasheet's range table. The range rows come with the fix.
+   * - 45
+     - Documents claimed too much. VCM rising with VDD fails start-up, the code search misreads
+       +300 mV, 7 ms of FAST fail from contact, a VDD-tied source gives under 1 uA at ss_cold.
+     - medium
+     - Datasheet and README state them.
+     - No testbench.

@@ -157,8 +157,8 @@ draws the core, then runs `signoff run` on every configuration in `signoff/`, an
 | VDD, VSS | supply | 1.62 to 1.98 V | through 1 ohm |
 | EN | in | static enable, high is on | tied to VDD through 10 kohm |
 | CLK | in | 5 kHz chopper clock, 50 % duty, high is phase 1 | 0 to VDD, 5 ns edges, 1 kohm source |
-| IBIAS | in | bias current sunk by the channel | 1.0 uA from a source tied to VDD |
-| VCM | in | 0.7 V common-mode reference | through 10 kohm, 100 nF to VSS |
+| IBIAS | in | bias current sunk by the channel | 1.0 uA from an ideal source; at ss_cold the pin rises above VDD to sink it, so a source tied to VDD delivers less there |
+| VCM | in | 0.7 V common-mode reference | 0.7 V through 10 kohm, 100 nF to VSS, settled before VDD rises, and the electrodes' common mode with it |
 | INP, INN | in | electrode inputs | 10 kohm each, source common mode at VCM; the servo rows also use 51 kohm in parallel with 47 nF |
 | OUTP, OUTN | out | OUTP - OUTN = +100 (INP - INN), low-pass filtered | 2 pF each |
 | FAST | in | static, high after power-up or electrode contact: lowers R_int of the fine servo loop 530 to 690 times | high for the first 3 ms of a transient, 7 ms in the servo testbench, then low |

@@ -37,8 +37,8 @@ hold FAST high after power-up or electrode contact, and set the code from the ou
 | supply | 1.62 to 1.98 V |
 | temperature | 0 to 70 C |
 | clock | 5 kHz, 0 to VDD, 5 ns edges, 1 kohm source |
-| bias current | 1.0 uA into IBIAS |
-| common-mode reference | 0.7 V through 10 kohm, 100 nF to VSS |
+| bias current | 1.0 uA into IBIAS from an ideal source, as the testbenches drive it. At ss_cold the pin must rise above VDD to sink it, so a source tied to VDD gives less current there |
+| common-mode reference | 0.7 V through 10 kohm, 100 nF to VSS, settled before VDD rises, and the electrodes' common mode with it |
 | electrodes | 10 kohm each, common mode at VCM; the servo rows also run with 51 kohm in parallel with 47 nF |
 | load | 2 pF on each output |
 
@@ -196,18 +196,22 @@ leaves. A successive approximation works as follows:
    sign. Read the DC as the mean over whole chopper periods.
 4. Raise FAST for at least 10 ms, then release it.
 
-An output beyond its swing still has the right sign, so step 3 works from any offset within 322 mV. With
-FAST low the fine loop moves the output's DC by about 2 % in the 10 ms of the search. This sequence
-was worked out from the loop's time constants and has not been simulated as a whole.
+Near full scale a reading can take the wrong sign, because the railed outputs at code zero pump the OTA
+inputs up and they are still high while the lower bits are tried. At +300 mV through 10 kohm at tt the
+sequence clears C2 wrongly and ends one code short, outside the fine loop's range, and the gain stays far
+below 40 dB. With FAST low the fine loop moves the output's DC by about 2 % in the 10 ms of the search.
 
 ### FAST
 
 FAST lowers R_int 530 to 690 times, which takes the fine loop's crossover from 0.20 to 0.38 Hz up to 109 to 191 Hz. It
 does not change Rb or Rf, and the channel draws the same current from VCM with FAST high and low, because the
-coarse DAC's charge follows VCM. Hold FAST for at least 7 ms after the code is set, as the servo testbench
-does. Releasing FAST while a signal is present freezes the part of the signal that the
-fast loop was tracking as DC at the output, which the slow loop then removes with its time constant of
-about 0.6 s, so release FAST with the electrodes quiet where you can.
+coarse DAC's charge follows VCM. The servo testbench starts the electrode capacitors at their settled drop
+and the integrator at its settled output, so its 7 ms of FAST hold only for electrodes that have already
+settled. From electrode contact through 51 kohm with 47 nF, at -300 mV at tt, 7 ms of FAST leave the
+output's DC far above 20 uV at the input and the gain below 39.5 dB, so hold FAST longer there.
+Releasing FAST while a signal is present freezes the part of the signal that the fast loop was tracking as
+DC at the output, which the slow loop then removes with its time constant of about 0.6 s, so release FAST
+with the electrodes quiet where you can.
 
 ### Electrodes
 
@@ -234,8 +238,11 @@ VCM noise from 0.5 to 150 Hz; the bench's VCM (0.7 V through 10 kohm and 100 nF)
 The rows of the servo, over the corners, are simulations of the channel with the extracted core,
 from the CI run of commit 60536b3 (Gear integration, the rebuilt blanking cell), except the margins and the
 corner, which come from the block figures that the model testbench measures from the
-schematic of the servo blocks. The lower OTA output's minimum is taken over the window, so it includes the
-step on every edge, and the electrode current is the mean over whole chopper periods.
+schematic of the servo blocks. Every run of the servo testbench starts from a settled state, because its
+bench sources hold the electrode capacitors at their mean drop and the integrator at its estimated settled
+output until 1 us, which a chip cannot do (see "FAST"). The lower OTA output's minimum is taken
+over the window, so it includes the step on every edge, and the electrode current is the mean over whole
+chopper periods.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Testbench | Netlist |
 |---|---|---|---|---|---|---|---|---|
@@ -378,12 +385,16 @@ The drawn clock generator (381 um2) and chopper quad (202 um2), rendered from th
   at tt and 23 % at ss_cold against 20 %. Both need an input impedance boost, which is not built.
 - With FAST high the output's DC settles within 1 mV in 4.0 to 4.8 ms after a 300 mV electrode step, but
   in 5.6 ms at ff_hot (see "Results"), and with the capacitive electrode it keeps up to 23 uV at the
-  input after FAST is released at 7 ms, so hold FAST at least 7 ms.
+  input after FAST is released at 7 ms from the testbench's settled start, and far more from electrode
+  contact (see "FAST").
 - A 10 mVpp signal swings each OTA output by 250 mV in the chopped domain, where the Rf strings conduct
   unevenly and the common-mode sense is linear over about 70 mV: at ss_cold 10 mVpp cost 3.2 dB in runs
   made before the blanking (see "Input range").
 - Pulled 100 mV below VCM, the OTA inputs recover through the pseudo-resistors at a slew of about I0 over
   their capacitance, and at ss_cold they are still about 21 mV away after 50 ms and 3.6 mV after 80 ms.
+- The start-up row holds with VCM and the electrodes' common mode at 0.7 V before VDD rises. When they
+  rise together with a fast supply ramp, the OTA inputs are pulled toward VSS and climb back only at about
+  I0 over their capacitance, so they fail the row's 10 mV at 50 ms.
 - One of ten mismatch samples at ss_cold once latched an Rf string after power-up, before the OTA's
   output common mode was centred. The case is open in `doc/design_review.rst`, and a power-on preset of VPR
   would mend it.
