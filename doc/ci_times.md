@@ -29,6 +29,12 @@ environment of PATH and PDK_ROOT and an empty home.
 | `signoff run signoff/pemca.toml`, faults check (CI run) | eff168c | 476 |
 | `signoff run signoff/pemca.toml`, whole (CI run) | eff168c | 6489 |
 | `.ci/run`, whole | eff168c | 6643 |
+| unit tests, with the first set-up of their environment (CI run) | 583d1ab | 71 |
+| `signoff run signoff/pemca.toml`, spec check (CI run) | 583d1ab | 2492 |
+| `signoff run signoff/pemca.toml`, faults check (CI run) | 583d1ab | 315 |
+| `signoff run signoff/pemca.toml`, whole (CI run) | 583d1ab | 2807 |
+| `signoff run signoff/pemca_core.toml`, whole (CI run) | 583d1ab | 9 |
+| `.ci/run`, whole | 583d1ab | 2897 |
 
 In the spec check of e86b2d7 the runs took, summed over corners and samples with eight runs at a time:
 offset 2400 s (50 runs), startup 2218 s (5 runs of 80 ms, the longest 696 s), model 1753 s (5 runs, each
@@ -86,3 +92,10 @@ tone 2663 s, loop_mm 2416 s, settle 1216 s, loop 593 s, noise 299 s, deadtime_mm
 54 s and deadtime 8 s, against 9892 s for offset, 9042 s for startup and 3075 s for tone in the CI run of
 d685295. The whole `.ci/run` took 100 minutes, against 111 minutes for the CI run that landed 0b062c0.
 
+The CI run of 583d1ab has the design of 60536b3 and shared the machine with no other runs. Its runs took,
+summed with eight at a time and read from the times of each run folder's files: servo 5635 s (20 runs, the
+longest 376 s), offset 4086 s (50), startup 3327 s (5, the longest 806 s), model 2604 s (5), tone 1349 s,
+loop_mm 826 s, model_params 756 s, settle 531 s, noise 205 s, loop 196 s, deadtime_mm 53 s, blank 41 s,
+dac 24 s and deadtime 5 s. The servo, offset, start-up and model testbenches take four fifths of that sum.
+The whole `.ci/run` took 48 minutes, about half the time of the CI run of 60536b3, and still over the
+30 minutes aimed at.
